@@ -1,0 +1,19 @@
+citep whole circuit, enable low for three periods and high for nine
+.include harness.spice
+
+.param en_start=0 ten=3n
+
+xdut trig en sel1 sel0 iref out vcc vdd vddh vss citep
+
+vvcc vcc_ext 0 dc {vcc}
+vvdd vdd_ext 0 dc {vdd}
+vvddh vddh_ext 0 dc {vddh}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(trig_src)
+tran 1p 13n
+wrdata function.txt v(out) v(trig_src)
+.endc
+.end

@@ -1,0 +1,24 @@
+citep output peak time after a 20 mv step on vdd, against a twin run without it
+.include harness.spice
+
+.param vstep=20m tstep=4n
+
+xdut trig en sel1 sel0 iref out vcc vdd vddh vss citep
+
+vvcc vcc_ext 0 dc {vcc}
+vvdd vdd_ext 0 pwl(0 {vdd} {tstep} {vdd} {tstep+50p} {vdd+vstep})
+vvddh vddh_ext 0 dc {vddh}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(trig_src)
+tran 2p 35n
+wrdata step.txt v(out) v(trig_src)
+
+alterparam vstep=0
+reset
+tran 2p 35n
+wrdata twin.txt v(out) v(trig_src)
+.endc
+.end

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the
+plan. Each finding below names the case that failed, the change made to the plan and, as built, the
+testbench or run that covers it. A second review of the plan added the cases R1 to R4. No limit of the
+specification was eased for any finding.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - DR1
+     - serious
+     - The kick was budgeted on Q1's current, but the coil stores only I_L = I_Q1 - I_Q2. At sel 0
+       with 5 mA of coil current even a lossless 30 fF tank gives 79 mV at the output, and about
+       65 mV with the coil and load losses.
+     - Q1 carries about 21 mA (two Nx 10 devices at 1:20 from the reference diode), and the kick is
+       budgeted as I_L Z0 times the losses, with the tank capacitance taken from the devices.
+     - q2_rest prints iq1_ma, iq2_ma and il_ma at each select (row coil_current). ripple at sel 0
+       at every corner (row peak_with_ripple).
+   * - DR2
+     - serious
+     - Fixed-millivolt taps cannot give 5 to 9 mA in a damping Q2, and make the current follow
+       exp(m/VT), 2.8 times more at -40 C than at 85 C.
+     - The selects are Q2 rest currents. The tap string carries a PTAT current (delta VBE over rppd)
+       above a replica diode on the core's vcc, so each step tracks VT. Q2 is two Nx 10 devices.
+     - q2_rest at every corner and select (rows q2_current_sel0, q2_current_sel3, q2_damping).
+       pulse at every select (row ringing).
+   * - DR3
+     - serious
+     - A receiver whose threshold follows vdd/2 moves 10 mV for a 20 mV vdd step, which shifts the
+       edge by 4 ps, and a plain inverter chain adds 4 ps more with the same sign.
+     - The first stage is biased from a replica inverter. The chain mixes current-starved stages,
+       whose delay rises with vdd, with plain stages, whose delay falls.
+     - supply_step at every corner (row supply_step). `make delay-slope` sweeps the trigger-to-cut
+       delay against vdd at each corner and records the slope.
+   * - DR4
+     - serious
+     - A self-biased first stage walks with the signal's mean after start, so a short supply-step
+       run reads about 12 ps with no step at all.
+     - The replica bias keeps the receiver's bias independent of the signal. supply_step compares
+       each pulse with a twin run of the same deck without the step, over 30 ns after it.
+     - supply_step with a 0 mV step (row supply_step_twin, 0.1 ps or less).
+   * - DR5
+     - moderate
+     - A margin computed from VT ln(IC/I) reads a true error scaled by VT/(VT + IC R_E), so a true
+       sigma of 14 mV would read 7 mV.
+     - vbias_mc measures VBE(Q2) at the design current in the same mismatch sample, from a second
+       operating point with enable low, the buffer opened and the current forced into vbias.
+     - vbias_mc reads a 10 mV source in series with vtap (row vbias_offset_read, at sel 0 and 3).
+   * - DR6
+     - moderate
+     - Switching the select inside one run and measuring within 3 ns leaves about 21 mV of the step
+       on vbias, so the ratio reads low.
+     - Each select of the select deck starts from its own operating point (alterparam and reset).
+     - select at every corner (row select_ratio), compared with pulse at sel 0 and 3.
+   * - DR7
+     - moderate
+     - If Q1 cuts its current while Q2 is still off, at power-up or at enable, the kick is
+       I_Q1 Z0, about 0.6 V, and Q1 sees 1.7 V.
+     - The last driver holds Q1 off while hold is high. hold is high while en is low or the vbias
+       detector's ok is low.
+     - startup at every corner (row vce_startup).
+   * - DR8
+     - moderate
+     - 100 pF of cap_cmim cannot sit under the coil port, and the return path it implies was in no
+       model.
+     - About 5 pF sits at the coil's vcc end and the 100 pF bank with its damping rppd lies behind
+       it. The tank model carries 10 pH of return path.
+     - pulse and ripple at ff_cold with the return path in spice/tank_coupler.spice.
+   * - R1
+     - serious
+     - Nothing detected that vbias is valid, so with vddh ramping slowly Q1 switches from about
+       1.3 V of vddh while Q2 stays off until about 2.2 V, and every trigger edge kicks Q1 past
+       1.6 V.
+     - vbias_gen holds a detector of Vbias - Vcc whose output ok is low by default and while vddh
+       is absent. trigger_rx holds hold high, and so Q1 off, until ok rises.
+     - startup_slow, vddh ramping last and slowly (row vce_startup_slow).
+   * - R2
+     - serious
+     - With en low Q2's rest current flows from vbias through the coil into vcc, and a regulator
+       that only sources lets vcc rise past the collector-emitter limit.
+     - The core holds a bleed sink on vcc, on while hold is high, larger than Q2's largest rest
+       current.
+     - vcc_sink, enable low with a supply that can only source (row vcc_rise).
+   * - R3
+     - moderate
+     - A stopped trigger leaves the receiver at its own threshold, where a 20 mV vdd step or noise
+       fires a pulse with no trigger edge.
+     - The first stage's bias is offset from its threshold so that a stopped trigger parks cut low,
+       with Q1 on.
+     - rx_idle, trigger stopped and a 20 mV vdd step (row false_edges).
+   * - R4
+     - moderate
+     - The rows that the specification holds on extracted transistors can pass on the schematic
+       core.
+     - Not built yet. The core is still a schematic and the drawn core stands in signoff/pending.
+       Once drawn it gets a configuration of kind analog, and the pulse, ripple and supply_step
+       benches simulate its extracted netlist.
+     - none yet

@@ -1,0 +1,17 @@
+Design failures
+===============
+
+Each entry gives a failure met while the design was simulated, its cause and the fix.
+
+Peak read low at the default time step
+--------------------------------------
+
+The first pulse runs let ngspice cap the step at 1 ps (the tran step) and read the output peak
+8 % low at tt with gear integration, 165 mV against 181 mV from a run capped at 0.05 ps. The
+collector swing of Q1 read 50 mV low, which is the unsafe side of the collector-emitter row. The
+truncation-error control does not see the fast edges of the last driver and of Q1's base, so a
+tighter reltol or chgtol did not help. The fix is trapezoidal integration with the step capped at
+0.5 ps in the benches that measure amplitude (pulse, ripple, select). At tt that reads the peak
+2 % low and vout 11 mV low against the 0.05 ps run, at a third of the CPU time of gear at the same
+error. The long timing benches (supply_step, startup) keep a 2 ps cap, because their figures are
+pulse-by-pulse differences or a 10 % settling band.

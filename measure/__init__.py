@@ -1,0 +1,1 @@
+"""Pulse measurements of the CITEP testbenches."""

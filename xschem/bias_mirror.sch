@@ -1,0 +1,150 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=iref}
+C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vref_q1}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vq3}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=ib_rx}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=ib_gen}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vddh}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+T {reference input} -40 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNIN
+l=2u
+w=4u
+ng=1
+m=5
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MNIN_D lab=iref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l_MNIN_G lab=iref}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l_MNIN_S lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l_MNIN_B lab=vss}
+T {five 20 ua units} 110 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MNRX
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l_MNRX_D lab=ib_rx}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l_MNRX_G lab=iref}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l_MNRX_S lab=vss}
+C {devices/lab_pin.sym} 20 160 0 1 {name=l_MNRX_B lab=vss}
+T {one unit, 20 ua} 110 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MNP
+l=2u
+w=4u
+ng=1
+m=5
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l_MNP_D lab=pgate}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l_MNP_G lab=iref}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l_MNP_S lab=vss}
+C {devices/lab_pin.sym} 20 320 0 1 {name=l_MNP_B lab=vss}
+T {100 ua into the pmos diode} 110 310 0 0 0.2 0.2 {}
+T {pmos mirror} 480 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MPIN
+l=2u
+w=8u
+ng=1
+m=5
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 30 0 1 {name=l_MPIN_D lab=pgate}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l_MPIN_G lab=pgate}
+C {devices/lab_pin.sym} 540 -30 0 1 {name=l_MPIN_S lab=vddh}
+C {devices/lab_pin.sym} 540 0 0 1 {name=l_MPIN_B lab=vddh}
+T {five 20 ua units} 630 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 160 0 0 {name=MPQ1
+l=2u
+w=8u
+ng=1
+m=74
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 190 0 1 {name=l_MPQ1_D lab=vref_q1}
+C {devices/lab_pin.sym} 500 160 0 0 {name=l_MPQ1_G lab=pgate}
+C {devices/lab_pin.sym} 540 130 0 1 {name=l_MPQ1_S lab=vddh}
+C {devices/lab_pin.sym} 540 160 0 1 {name=l_MPQ1_B lab=vddh}
+T {about 1.35 ma, 1:16 of q1} 630 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MPGEN
+l=2u
+w=8u
+ng=1
+m=5
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 350 0 1 {name=l_MPGEN_D lab=ib_gen}
+C {devices/lab_pin.sym} 500 320 0 0 {name=l_MPGEN_G lab=pgate}
+C {devices/lab_pin.sym} 540 290 0 1 {name=l_MPGEN_S lab=vddh}
+C {devices/lab_pin.sym} 540 320 0 1 {name=l_MPGEN_B lab=vddh}
+T {100 ua to the generator} 630 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 480 0 0 {name=MPQ3
+l=2u
+w=8u
+ng=1
+m=4
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 510 0 1 {name=l_MPQ3_D lab=vq3}
+C {devices/lab_pin.sym} 500 480 0 0 {name=l_MPQ3_G lab=pgate}
+C {devices/lab_pin.sym} 540 450 0 1 {name=l_MPQ3_S lab=vddh}
+C {devices/lab_pin.sym} 540 480 0 1 {name=l_MPQ3_B lab=vddh}
+T {80 ua, q3 idles just below conduction} 630 470 0 0 0.2 0.2 {}
+T {q1 and q3 references} 1000 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=QREF
+model="npn13G2"
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l_QREF_C lab=vref_q1}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l_QREF_B lab=ref_base}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l_QREF_E lab=vss}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l_QREF_S lab=vss}
+T {1:16 to q1} 1150 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=MRO
+l=0.13u
+w=0.75u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 190 0 1 {name=l_MRO_D lab=ref_base}
+C {devices/lab_pin.sym} 1020 160 0 0 {name=l_MRO_G lab=vss}
+C {devices/lab_pin.sym} 1060 130 0 1 {name=l_MRO_S lab=vref_q1}
+C {devices/lab_pin.sym} 1060 160 0 1 {name=l_MRO_B lab=vref_q1}
+T {1:16 replica of the base switch} 1150 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 320 0 0 {name=QR3
+model="npn13G2"
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l_QR3_C lab=ref_base}
+C {devices/lab_pin.sym} 1020 320 0 0 {name=l_QR3_B lab=vq3}
+C {devices/lab_pin.sym} 1060 350 0 1 {name=l_QR3_E lab=vss}
+C {devices/lab_pin.sym} 1060 320 0 1 {name=l_QR3_S lab=vss}
+T {1:16 replica of the q3 idle current} 1150 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 480 0 0 {name=QQ3
+model="npn13G2"
+spiceprefix=X
+Nx=10
+}
+C {devices/lab_pin.sym} 1060 450 0 1 {name=l_QQ3_C lab=vq3}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l_QQ3_B lab=vq3}
+C {devices/lab_pin.sym} 1060 510 0 1 {name=l_QQ3_E lab=vss}
+C {devices/lab_pin.sym} 1060 480 0 1 {name=l_QQ3_S lab=vss}
+T {q3 idles at 1.6 times its current} 1150 470 0 0 0.2 0.2 {}
