@@ -23,7 +23,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 0 -590 0 1 {name=l1 sig_type=std_logic lab=trig}
 C {devices/lab_pin.sym} 0 -530 0 1 {name=l2 sig_type=std_logic lab=vss}
-T {200 ohm termination, 2 mA peak} 70 -570 0 0 0.25 0.25 {}
+T {200 ohm termination, 2 ma peak} 70 -570 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1
 model=cap_cmim
 w=26e-6
@@ -32,7 +32,7 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l3 sig_type=std_logic lab=trig}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l4 sig_type=std_logic lab=in}
-T {1 pF, 2 % loss to the input gate} 70 -410 0 0 0.25 0.25 {}
+T {1 pf, loses 3 % of the swing to m5} 70 -410 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=R2
 w=0.5e-6
 l=19e-6
@@ -52,7 +52,7 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -110 0 1 {name=l7 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {1 pF holds vb against the signal current} 70 -90 0 0 0.25 0.25 {}
+T {1 pf holds vb against the signal current} 70 -90 0 0 0.25 0.25 {}
 C {devices/capa.sym} 0 80 0 0 {name=C3
 m=1
 value=3f
@@ -74,16 +74,16 @@ C {devices/lab_pin.sym} 580 -530 0 1 {name=l11 sig_type=std_logic lab=ib_rx}
 C {devices/lab_pin.sym} 580 -590 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 -560 0 0 {name=l13 sig_type=std_logic lab=ib_rx}
 C {devices/lab_pin.sym} 580 -560 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {diode for the 20 uA from bias_mirror, pin near 0.4 v at ss_cold} 630 -570 0 0 0.25 0.25 {}
+T {diode for the 20 ua from bias_mirror, pin near 0.4 v at ss_cold} 630 -570 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -400 0 0 {name=C4
 model=cap_cmim
-w=45e-6
-l=45e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -430 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 560 -370 0 1 {name=l16 sig_type=std_logic lab=ib_rx}
-T {3 pF, ib_rx follows a vdd step within 1 %} 630 -410 0 0 0.25 0.25 {}
+T {1.2 pf, follows vdd steps, 50 ns to start} 630 -410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -240 0 0 {name=M2
 l=0.3u
 w=20u
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 580 -210 0 1 {name=l17 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 580 -270 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 -240 0 0 {name=l19 sig_type=std_logic lab=ib_rx}
 C {devices/lab_pin.sym} 580 -240 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {replica source, 200 uA like m4} 630 -250 0 0 0.25 0.25 {}
+T {replica source, 200 ua like m4} 630 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -80 0 0 {name=M3
 l=0.3u
 w=6u
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 580 -110 0 1 {name=l21 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 580 -50 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 -80 0 0 {name=l23 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 580 -80 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {3/4 of m5, parks vb above the trip point} 630 -90 0 0 0.25 0.25 {}
+T {3/4 of m5, parks vb 35 mv above the trip} 630 -90 0 0 0.25 0.25 {}
 T {first stage and current-loaded stages} 1080 -700 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -560 0 0 {name=M4
 l=0.3u
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 1140 -530 0 1 {name=l25 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1140 -590 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -560 0 0 {name=l27 sig_type=std_logic lab=ib_rx}
 C {devices/lab_pin.sym} 1140 -560 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {200 uA load sets the s1 ramp} 1190 -570 0 0 0.25 0.25 {}
+T {200 ua load sets the s1 ramp} 1190 -570 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -400 0 0 {name=M5
 l=0.3u
 w=8u
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 1140 -210 0 1 {name=l33 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1140 -270 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -240 0 0 {name=l35 sig_type=std_logic lab=ib_rx}
 C {devices/lab_pin.sym} 1140 -240 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {160 uA pull-up of s2} 1190 -250 0 0 0.25 0.25 {}
+T {160 ua pull-up of s2} 1190 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -80 0 0 {name=M7
 l=0.3u
 w=7u
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1140 110 0 1 {name=l41 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 1140 50 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 80 0 0 {name=l43 sig_type=std_logic lab=ib_rx}
 C {devices/lab_pin.sym} 1140 80 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {160 uA ramp of s3 into m10 and m11} 1190 70 0 0 0.25 0.25 {}
+T {160 ua ramp of s3 into m10 and m11} 1190 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 240 0 0 {name=M9
 l=0.13u
 w=5u
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 1140 210 0 1 {name=l45 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 1140 270 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 240 0 0 {name=l47 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1140 240 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {on-resistance sets the low level of s3} 1190 230 0 0 0.25 0.25 {}
+T {on-resistance sets s3 low, trims the ss slope} 1190 230 0 0 0.25 0.25 {}
 T {plain stages, enable gate and output} 1640 -700 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -560 0 0 {name=M10
 l=0.13u
@@ -231,8 +231,8 @@ C {devices/lab_pin.sym} 1700 -240 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {drives the last driver, about 25 ff} 1750 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -80 0 0 {name=M13
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -252,9 +252,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 50 0 1 {name=l65 sig_type=std_logic lab=cut}
 C {devices/lab_pin.sym} 1700 110 0 1 {name=l66 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 1660 80 0 0 {name=l67 sig_type=std_logic lab=s4}
+C {devices/lab_pin.sym} 1660 80 0 0 {name=l67 sig_type=std_logic lab=enok}
 C {devices/lab_pin.sym} 1700 80 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {stack for the falling edge of cut} 1750 70 0 0 0.25 0.25 {}
+T {on top, so hold high isolates cut from nc} 1750 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=M15
 l=0.13u
 w=9u
@@ -265,9 +265,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 210 0 1 {name=l69 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1700 270 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 240 0 0 {name=l71 sig_type=std_logic lab=enok}
+C {devices/lab_pin.sym} 1660 240 0 0 {name=l71 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 1700 240 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {same width as m14} 1750 230 0 0 0.25 0.25 {}
+T {with m14, cut falls in 40 ps at tt} 1750 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -560 0 0 {name=M16
 l=0.13u
 w=1u
@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 2260 110 0 1 {name=l89 sig_type=std_logic lab=enok}
 C {devices/lab_pin.sym} 2260 50 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 80 0 0 {name=l91 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 2260 80 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {drives m13 and m15} 2310 70 0 0 0.25 0.25 {}
+T {drives m13 and m14} 2310 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=M21
 l=0.13u
 w=1u
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 2260 210 0 1 {name=l93 sig_type=std_logic lab=enok}
 C {devices/lab_pin.sym} 2260 270 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 240 0 0 {name=l95 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 2260 240 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {drives m13 and m15} 2310 230 0 0 0.25 0.25 {}
+T {drives m13 and m14} 2310 230 0 0 0.25 0.25 {}
 T {estimated wire loads} 2760 -700 0 0 0.35 0.35 {}
 C {devices/capa.sym} 2800 -560 0 0 {name=C5
 m=1
