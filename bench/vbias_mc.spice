@@ -9,6 +9,9 @@ citep vbias - vcc - vbe(q2) at the design current, under mismatch
 
 xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap_gen vtap_buf vbias_drv vbias citep_die
 
+* starting guess for the operating point, which some mismatch samples and the cold corners need
+.nodeset v(xdut.vout)={vcc} v(vbias)={vcc+0.85} v(xdut.xcore.base_q1)=0.9 v(xdut.vref_q1)=0.93
+
 * bias links: an offset in series with vtap, and a link that the second point opens
 * the buffer senses the core's vbias, so the link's 1 ohm drop does not move the first point
 voffset vtap_buf vtap_gen dc {vtap_offset}

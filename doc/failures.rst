@@ -15,3 +15,15 @@ tighter reltol or chgtol did not help. The fix is trapezoidal integration with t
 2 % low and vout 11 mV low against the 0.05 ps run, at a third of the CPU time of gear at the same
 error. The long timing benches (supply_step, startup) keep a 2 ps cap, because their figures are
 pulse-by-pulse differences or a 10 % settling band.
+
+Operating point lost at ss_cold
+-------------------------------
+
+The first whole sign-off lost the operating point of most benches at ss_cold, and of one mismatch
+sample at tt. Gmin and source stepping both ended with NaN in every node, and ngspice reported that
+the HBT temperature limiting function received NaN. The cause is the self-heating node of the vcc
+bleed devices, which carry no current while the block is enabled. Self-heating is turned off on
+those two devices (they dissipate nothing in operation, and with en low a cooler bleed sinks less,
+which is the safe side of the vcc_draw row). A gmin of 1e-10 S (default 1e-12 S) in the simulator
+options also converged one pulse deck on its own and is kept. It adds 0.1 nA at 1 V, far below
+the smallest bias current in the design (5 uA).

@@ -104,10 +104,27 @@ def figures_function(folder, enable_time, low_periods=2, high_periods=8):
     return {"periods_ok": right}
 
 
+def window_peaks(wave, since):
+    """Highest output in each whole trigger period after since, 0 V where nothing rises."""
+    falls = pulse.trigger_falls(wave.time, wave[TRIGGER])
+    falls = falls[falls >= since]
+    if len(falls) < 2:
+        raise pulse.MeasureError(f"no whole trigger period after {since:.4g} s")
+    times, peaks = [], []
+    for start, stop in zip(falls[:-1], falls[1:]):
+        inside = (wave.time >= start) & (wave.time < stop)
+        if inside.sum() < 3:
+            raise pulse.MeasureError(f"period at {start:.4g} s holds fewer than 3 samples")
+        index = np.argmax(wave[OUTPUT][inside])
+        times.append(wave.time[inside][index])
+        peaks.append(max(float(wave[OUTPUT][inside][index]), 0.0))
+    return np.array(times), np.array(peaks)
+
+
 def figures_startup(folder, valid_time):
     wave = _load(folder, "startup.txt")
-    found = _pulses(wave, since=valid_time)
-    start, settled = pulse.settle_time([p.time for p in found], [p.peak for p in found])
+    times, peaks = window_peaks(wave, valid_time)
+    start, settled = pulse.settle_time(times, peaks)
     return {"settle_ns": (start - valid_time) * 1e9, "settled_peak_mv": settled * 1e3}
 
 

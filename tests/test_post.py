@@ -142,3 +142,15 @@ def test_peak_shift_takes_largest_in_any_order(moves):
     twin = [made(f, 150e-12) for f in falls]
     stepped = [made(f, 150e-12 + (moves[0] if k < 20 else moves[1])) for k, f in enumerate(falls)]
     assert post.peak_shift(stepped, twin, 0, 30e-9) == pytest.approx(3e-12)
+
+
+def test_startup_counts_empty_periods_as_zero(tmp_path, capsys):
+    periods = 30
+    peaks = [0.0] * 8 + [-0.02] * 2 + [0.1] * 20
+    t = time_axis(periods)
+    v = train(t, [max(p, 0) for p in peaks], [5e-12] * periods)
+    v -= train(t, [max(-p, 0) for p in peaks], [5e-12] * periods)
+    write_wrdata(tmp_path / "startup.txt", t, {"v(out)": v, "v(trig_src)": trigger(t)})
+    printed = figures(capsys, "startup", "--dir", str(tmp_path), "--valid-time", "5e-9")
+    assert printed["settle_ns"] == pytest.approx(10.5 + 0.15 - 5, abs=0.01)
+    assert printed["settled_peak_mv"] == pytest.approx(100, abs=0.1)

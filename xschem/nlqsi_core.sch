@@ -388,10 +388,12 @@ C {devices/lab_pin.sym} 2580 480 0 0 {name=l_MBN_G lab=hold_n}
 C {devices/lab_pin.sym} 2620 510 0 1 {name=l_MBN_S lab=vss}
 C {devices/lab_pin.sym} 2620 480 0 1 {name=l_MBN_B lab=vss}
 T {keeps the bleed off} 2710 470 0 0 0.2 0.2 {}
+T {no self-heating on the bleed: it idles at zero current, where the thermal node stalls the operating point at ss_cold} 2710 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2600 640 0 0 {name=QBA
 model="npn13G2"
 spiceprefix=X
 Nx=10
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
 }
 C {devices/lab_pin.sym} 2620 610 0 1 {name=l_QBA_C lab=vcc}
 C {devices/lab_pin.sym} 2580 640 0 0 {name=l_QBA_B lab=bleed_base}
@@ -402,6 +404,7 @@ C {sg13g2_pr/npn13G2.sym} 2600 800 0 0 {name=QBB
 model="npn13G2"
 spiceprefix=X
 Nx=10
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
 }
 C {devices/lab_pin.sym} 2620 770 0 1 {name=l_QBB_C lab=vcc}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l_QBB_B lab=bleed_base}

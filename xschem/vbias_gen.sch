@@ -237,30 +237,30 @@ C {devices/lab_pin.sym} 4200 0 0 1 {name=l_MSINKREF_B lab=vss}
 T {nmos reference diode at 10 ua} 4250 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4600 0 0 0 {name=MSTRING
 l=2u
-w=4u
-ng=1
+w=20u
+ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4620 -30 0 1 {name=l_MSTRING_S lab=vddh}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l_MSTRING_G lab=ptat_gate}
-C {devices/lab_pin.sym} 4620 30 0 1 {name=l_MSTRING_D lab=tap0}
+C {devices/lab_pin.sym} 4620 30 0 1 {name=l_MSTRING_D lab=ib_gen}
 C {devices/lab_pin.sym} 4620 0 0 1 {name=l_MSTRING_B lab=vddh}
-T {one unit through the tap string} 4670 -10 0 0 0.2 0.2 {}
+T {5 units, ptat share of the steps} 4670 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5020 0 0 0 {name=MREPLICA
 l=2u
-w=4u
-ng=1
-m=4
+w=48u
+ng=12
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 5040 -30 0 1 {name=l_MREPLICA_S lab=vddh}
 C {devices/lab_pin.sym} 5000 0 0 0 {name=l_MREPLICA_G lab=ptat_gate}
-C {devices/lab_pin.sym} 5040 30 0 1 {name=l_MREPLICA_D lab=ib_gen}
+C {devices/lab_pin.sym} 5040 30 0 1 {name=l_MREPLICA_D lab=replica}
 C {devices/lab_pin.sym} 5040 0 0 1 {name=l_MREPLICA_B lab=vddh}
-T {40 ua ptat share of the replica current} 5090 -10 0 0 0.2 0.2 {}
+T {12 units, tilts the replica with temperature} 5090 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3760 200 0 0 {name=MBUFFER
 l=2u
 w=4u
@@ -287,117 +287,89 @@ C {devices/lab_pin.sym} 4160 200 0 0 {name=l_MSENSEBIAS_G lab=ptat_gate}
 C {devices/lab_pin.sym} 4200 230 0 1 {name=l_MSENSEBIAS_D lab=sense_bias}
 C {devices/lab_pin.sym} 4200 200 0 1 {name=l_MSENSEBIAS_B lab=vddh}
 T {10 ua for the detector cascode} 4250 190 0 0 0.2 0.2 {}
-T {replica and tap string} 5600 -200 0 0 0.4 0.4 {}
-T {ib_gen lands on the replica collector. the 40 ua ptat share is deliberate, it tilts} 5600 -160 0 0 0.25 0.25 {}
-T {the replica current up with temperature and offsets the fixed coil and emitter drops of q2.} 5600 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 5640 0 0 0 {name=QREPLICA1
+T {replica and tap string} 5600 -260 0 0 0.4 0.4 {}
+T {ib_gen enters at the top of the string, so each step carries a flat share beside the ptat one} 5600 -220 0 0 0.25 0.25 {}
+T {and follows the rppd corner in the same direction as q2's emitter drop.} 5600 -190 0 0 0.25 0.25 {}
+T {qreplica is a single instance on purpose. near half of q2's current density its own emitter drop} 5600 -160 0 0 0.25 0.25 {}
+T {takes up part of q2's, and a second instance would widen the corner spread of the q2 current.} 5600 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 5640 0 0 0 {name=QREPLICA
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 5660 -30 0 1 {name=l_QREPLICA1_C lab=ib_gen}
-C {devices/lab_pin.sym} 5620 0 0 0 {name=l_QREPLICA1_B lab=ib_gen}
-C {devices/lab_pin.sym} 5660 30 0 1 {name=l_QREPLICA1_E lab=vccs}
-C {devices/lab_pin.sym} 5660 0 0 1 {name=l_QREPLICA1_S lab=vss}
-T {nx 1, four apart to average area} 5710 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 6060 0 0 0 {name=QREPLICA2
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 6080 -30 0 1 {name=l_QREPLICA2_C lab=ib_gen}
-C {devices/lab_pin.sym} 6040 0 0 0 {name=l_QREPLICA2_B lab=ib_gen}
-C {devices/lab_pin.sym} 6080 30 0 1 {name=l_QREPLICA2_E lab=vccs}
-C {devices/lab_pin.sym} 6080 0 0 1 {name=l_QREPLICA2_S lab=vss}
-T {nx 1, four apart to average area} 6130 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 6480 0 0 0 {name=QREPLICA3
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 6500 -30 0 1 {name=l_QREPLICA3_C lab=ib_gen}
-C {devices/lab_pin.sym} 6460 0 0 0 {name=l_QREPLICA3_B lab=ib_gen}
-C {devices/lab_pin.sym} 6500 30 0 1 {name=l_QREPLICA3_E lab=vccs}
-C {devices/lab_pin.sym} 6500 0 0 1 {name=l_QREPLICA3_S lab=vss}
-T {nx 1, four apart to average area} 6550 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 6900 0 0 0 {name=QREPLICA4
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 6920 -30 0 1 {name=l_QREPLICA4_C lab=ib_gen}
-C {devices/lab_pin.sym} 6880 0 0 0 {name=l_QREPLICA4_B lab=ib_gen}
-C {devices/lab_pin.sym} 6920 30 0 1 {name=l_QREPLICA4_E lab=vccs}
-C {devices/lab_pin.sym} 6920 0 0 1 {name=l_QREPLICA4_S lab=vss}
-T {nx 1, four apart to average area} 6970 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5640 200 0 0 {name=RBASE
-w=1u
-l=12.8u
+C {devices/lab_pin.sym} 5660 -30 0 1 {name=l_QREPLICA_C lab=replica}
+C {devices/lab_pin.sym} 5620 0 0 0 {name=l_QREPLICA_B lab=replica}
+C {devices/lab_pin.sym} 5660 30 0 1 {name=l_QREPLICA_E lab=vccs}
+C {devices/lab_pin.sym} 5660 0 0 1 {name=l_QREPLICA_S lab=vss}
+T {nx 1, dense so its re tracks q2} 5710 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6060 0 0 0 {name=RBASE
+w=20u
+l=4.4u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 5640 170 0 1 {name=l_RBASE_P lab=tap3}
-C {devices/lab_pin.sym} 5640 230 0 1 {name=l_RBASE_M lab=ib_gen}
-T {3.4 k, sel 3 tap over the replica} 5710 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6060 200 0 0 {name=RSTEP32
-w=1u
-l=3.8u
+C {devices/lab_pin.sym} 6060 -30 0 1 {name=l_RBASE_P lab=tap3}
+C {devices/lab_pin.sym} 6060 30 0 1 {name=l_RBASE_M lab=replica}
+T {61 ohm, sel 3 over the replica} 6130 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6480 0 0 0 {name=RSTEP32
+w=20u
+l=5.9u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 6060 170 0 1 {name=l_RSTEP32_P lab=tap2}
-C {devices/lab_pin.sym} 6060 230 0 1 {name=l_RSTEP32_M lab=tap3}
-T {1.05 k, sel 3 to sel 2} 6130 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6480 200 0 0 {name=RSTEP21
-w=1u
-l=3.35u
+C {devices/lab_pin.sym} 6480 -30 0 1 {name=l_RSTEP32_P lab=tap2}
+C {devices/lab_pin.sym} 6480 30 0 1 {name=l_RSTEP32_M lab=tap3}
+T {80 ohm, sel 3 to sel 2} 6550 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6900 0 0 0 {name=RSTEP21
+w=20u
+l=5.32u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 6480 170 0 1 {name=l_RSTEP21_P lab=tap1}
-C {devices/lab_pin.sym} 6480 230 0 1 {name=l_RSTEP21_M lab=tap2}
-T {0.94 k, sel 2 to sel 1} 6550 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6900 200 0 0 {name=RSTEP10
-w=1u
-l=3.25u
+C {devices/lab_pin.sym} 6900 -30 0 1 {name=l_RSTEP21_P lab=tap1}
+C {devices/lab_pin.sym} 6900 30 0 1 {name=l_RSTEP21_M lab=tap2}
+T {73 ohm, sel 2 to sel 1} 6970 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5640 200 0 0 {name=RSTEP10
+w=20u
+l=4.82u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 6900 170 0 1 {name=l_RSTEP10_P lab=tap0}
-C {devices/lab_pin.sym} 6900 230 0 1 {name=l_RSTEP10_M lab=tap1}
-T {0.91 k, sel 1 to sel 0} 6970 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5640 400 0 0 {name=CWREPLICA value=10f m=1}
-C {devices/lab_pin.sym} 5640 370 0 1 {name=l_CWREPLICA_P lab=ib_gen}
-C {devices/lab_pin.sym} 5640 430 0 1 {name=l_CWREPLICA_M lab=vss}
-T {wire load, replica top} 5710 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6060 400 0 0 {name=CWTAP0 value=5f m=1}
-C {devices/lab_pin.sym} 6060 370 0 1 {name=l_CWTAP0_P lab=tap0}
-C {devices/lab_pin.sym} 6060 430 0 1 {name=l_CWTAP0_M lab=vss}
+C {devices/lab_pin.sym} 5640 170 0 1 {name=l_RSTEP10_P lab=ib_gen}
+C {devices/lab_pin.sym} 5640 230 0 1 {name=l_RSTEP10_M lab=tap1}
+T {66 ohm, sel 1 to sel 0} 5710 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6060 200 0 0 {name=CWREPLICA value=10f m=1}
+C {devices/lab_pin.sym} 6060 170 0 1 {name=l_CWREPLICA_P lab=replica}
+C {devices/lab_pin.sym} 6060 230 0 1 {name=l_CWREPLICA_M lab=vss}
+T {wire load, replica top} 6130 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6480 200 0 0 {name=CWIBGEN value=5f m=1}
+C {devices/lab_pin.sym} 6480 170 0 1 {name=l_CWIBGEN_P lab=ib_gen}
+C {devices/lab_pin.sym} 6480 230 0 1 {name=l_CWIBGEN_M lab=vss}
+T {wire load, tap} 6550 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6900 200 0 0 {name=CWTAP1 value=5f m=1}
+C {devices/lab_pin.sym} 6900 170 0 1 {name=l_CWTAP1_P lab=tap1}
+C {devices/lab_pin.sym} 6900 230 0 1 {name=l_CWTAP1_M lab=vss}
+T {wire load, tap} 6970 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5640 400 0 0 {name=CWTAP2 value=5f m=1}
+C {devices/lab_pin.sym} 5640 370 0 1 {name=l_CWTAP2_P lab=tap2}
+C {devices/lab_pin.sym} 5640 430 0 1 {name=l_CWTAP2_M lab=vss}
+T {wire load, tap} 5710 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6060 400 0 0 {name=CWTAP3 value=5f m=1}
+C {devices/lab_pin.sym} 6060 370 0 1 {name=l_CWTAP3_P lab=tap3}
+C {devices/lab_pin.sym} 6060 430 0 1 {name=l_CWTAP3_M lab=vss}
 T {wire load, tap} 6130 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6480 400 0 0 {name=CWTAP1 value=5f m=1}
-C {devices/lab_pin.sym} 6480 370 0 1 {name=l_CWTAP1_P lab=tap1}
-C {devices/lab_pin.sym} 6480 430 0 1 {name=l_CWTAP1_M lab=vss}
-T {wire load, tap} 6550 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6900 400 0 0 {name=CWTAP2 value=5f m=1}
-C {devices/lab_pin.sym} 6900 370 0 1 {name=l_CWTAP2_P lab=tap2}
-C {devices/lab_pin.sym} 6900 430 0 1 {name=l_CWTAP2_M lab=vss}
-T {wire load, tap} 6970 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5640 600 0 0 {name=CWTAP3 value=5f m=1}
-C {devices/lab_pin.sym} 5640 570 0 1 {name=l_CWTAP3_P lab=tap3}
-C {devices/lab_pin.sym} 5640 630 0 1 {name=l_CWTAP3_M lab=vss}
-T {wire load, tap} 5710 590 0 0 0.2 0.2 {}
 T {tap mux} 7480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7520 0 0 0 {name=MPASSN0
 l=0.45u
@@ -407,7 +379,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 7540 -30 0 1 {name=l_MPASSN0_D lab=tap0}
+C {devices/lab_pin.sym} 7540 -30 0 1 {name=l_MPASSN0_D lab=ib_gen}
 C {devices/lab_pin.sym} 7500 0 0 0 {name=l_MPASSN0_G lab=pick0}
 C {devices/lab_pin.sym} 7540 30 0 1 {name=l_MPASSN0_S lab=vtap}
 C {devices/lab_pin.sym} 7540 0 0 1 {name=l_MPASSN0_B lab=vss}
@@ -422,7 +394,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 7960 -30 0 1 {name=l_MPASSP0_S lab=vtap}
 C {devices/lab_pin.sym} 7920 0 0 0 {name=l_MPASSP0_G lab=pick0_bar}
-C {devices/lab_pin.sym} 7960 30 0 1 {name=l_MPASSP0_D lab=tap0}
+C {devices/lab_pin.sym} 7960 30 0 1 {name=l_MPASSP0_D lab=ib_gen}
 C {devices/lab_pin.sym} 7960 0 0 1 {name=l_MPASSP0_B lab=vddh}
 T {main path, tap sits near 2 v} 8010 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8360 0 0 0 {name=MPASSN1
@@ -1038,8 +1010,8 @@ T {ok is low unless qd conducts, so a missing vddh reads as not valid.} 13120 -1
 T {rhold and rsensebase keep the cold operating point solvable. without them qd self-heating diverges.} 13120 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 13160 0 0 0 {name=MSENSEDIODE
 l=1u
-w=2u
-ng=1
+w=8u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -1048,7 +1020,7 @@ C {devices/lab_pin.sym} 13180 -30 0 1 {name=l_MSENSEDIODE_D lab=sense_bias}
 C {devices/lab_pin.sym} 13140 0 0 0 {name=l_MSENSEDIODE_G lab=sense_bias}
 C {devices/lab_pin.sym} 13180 30 0 1 {name=l_MSENSEDIODE_S lab=vbias}
 C {devices/lab_pin.sym} 13180 0 0 1 {name=l_MSENSEDIODE_B lab=vss}
-T {lifts the cascode gate one vgs over vbias} 13230 -10 0 0 0.2 0.2 {}
+T {4x the cascode, low vddh leak stays under threshold} 13230 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 13580 0 0 0 {name=MSENSECAS
 l=1u
 w=2u
@@ -1095,10 +1067,10 @@ C {devices/lab_pin.sym} 13180 170 0 1 {name=l_QSENSE_C lab=sense_collector}
 C {devices/lab_pin.sym} 13140 200 0 0 {name=l_QSENSE_B lab=sense_base}
 C {devices/lab_pin.sym} 13180 230 0 1 {name=l_QSENSE_E lab=sense_emitter}
 C {devices/lab_pin.sym} 13180 200 0 1 {name=l_QSENSE_S lab=vss}
-T {nx 1, 1/20 of q2} 13230 190 0 0 0.2 0.2 {}
+T {nx 1, 1/8 of q2} 13230 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 13580 200 0 0 {name=RSENSE
 w=1u
-l=26u
+l=30.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -1107,7 +1079,7 @@ m=1
 }
 C {devices/lab_pin.sym} 13580 170 0 1 {name=l_RSENSE_P lab=sense_emitter}
 C {devices/lab_pin.sym} 13580 230 0 1 {name=l_RSENSE_M lab=vccs}
-T {7 k, sets threshold and limits current} 13650 190 0 0 0.2 0.2 {}
+T {8 k, q2 at 0.6 to 0.9 ma at threshold} 13650 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 14000 200 0 0 {name=MSENSEDIODEP
 l=2u
 w=2u
