@@ -3,9 +3,6 @@ citep vbias buffer loop gain, broken between the buffer output and the core at r
 
 xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap vtap vbias_drv vbias citep_die
 
-* starting guess for the operating point, which some mismatch samples and the cold corners need
-.nodeset v(xdut.vout)={vcc} v(vbias)={vcc+0.85} v(xdut.xcore.base_q1)=0.9 v(xdut.vref_q1)=0.93
-
 * middlebrook's voltage and current injection at the break
 vinject vbias_drv vbias dc 0 ac 0
 iinject 0 vbias dc 0 ac 0

@@ -3,9 +3,6 @@ citep pulse shape and supply power, 1 ghz trigger
 
 xdut trig en sel1 sel0 iref out vcc vdd vddh vss citep
 
-* starting guess for the operating point, which the cold corners need
-.nodeset v(xdut.xdie.vout)={vcc} v(xdut.vbias)={vcc+0.85} v(xdut.xdie.xcore.base_q1)=0.9 v(xdut.xdie.vref_q1)=0.93
-
 vvcc vcc_ext 0 dc {vcc}
 vvdd vdd_ext 0 dc {vdd}
 vvddh vddh_ext 0 dc {vddh}

@@ -3,9 +3,6 @@ citep q2 rest current, coil current and q2 damping resistance at one select
 
 xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap vtap vbias_drv vbias citep_die
 
-* starting guess for the operating point, which some mismatch samples and the cold corners need
-.nodeset v(xdut.vout)={vcc} v(vbias)={vcc+0.85} v(xdut.xcore.base_q1)=0.9 v(xdut.vref_q1)=0.93
-
 * the buffer's current reaches the core through vlink, and the second point opens rlink
 vlink vbias_drv vbias_link dc 0
 rlink vbias_link vbias 1m
