@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. Each finding below names the case that failed, the change made to the plan and, as built, the
 testbench or run that covers it. A second review of the plan added the cases R1 to R4. No limit of the
-specification was eased for any finding.
+specification was eased for any finding. Figures are from the sign-off run quoted in the README,
+on the schematic netlists.
 
 Findings
 --------
@@ -25,58 +26,63 @@ Findings
        65 mV with the coil and load losses.
      - Q1 carries about 21 mA (two Nx 10 devices at 1:20 from the reference diode), and the kick is
        budgeted as I_L Z0 times the losses, with the tank capacitance taken from the devices.
-     - q2_rest prints iq1_ma, iq2_ma and il_ma at each select (row coil_current). ripple at sel 0
-       at every corner (row peak_with_ripple).
+     - q2_rest prints iq1_ma, iq2_ma and il_ma at each select (row coil_current, 12.1 mA or more
+       where the operating point converged). ripple at sel 0 at every corner (row peak_with_ripple,
+       89.6 mV at ff_cold).
    * - DR2
      - serious
      - Fixed-millivolt taps cannot give 5 to 9 mA in a damping Q2, and make the current follow
        exp(m/VT), 2.8 times more at -40 C than at 85 C.
      - The selects are Q2 rest currents. The tap string carries a PTAT current (delta VBE over rppd)
        above a replica diode on the core's vcc, so each step tracks VT. Q2 is two Nx 10 devices.
-     - q2_rest at every corner and select (rows q2_current_sel0, q2_current_sel3, q2_damping).
-       pulse at every select (row ringing).
+     - q2_rest at every corner and select (rows q2_current_sel0, 7.79 to 10.17 mA, q2_current_sel3,
+       4.33 to 5.63 mA, q2_damping, 11.65 ohm or less). pulse at every select (row ringing, 15.9 %
+       or less).
    * - DR3
      - serious
      - A receiver whose threshold follows vdd/2 moves 10 mV for a 20 mV vdd step, which shifts the
        edge by 4 ps, and a plain inverter chain adds 4 ps more with the same sign.
      - The first stage is biased from a replica inverter. The chain mixes current-starved stages,
        whose delay rises with vdd, with plain stages, whose delay falls.
-     - supply_step at every corner (row supply_step). `make delay-slope` sweeps the trigger-to-cut
-       delay against vdd at each corner and records the slope.
+     - supply_step at every corner (row supply_step, open at 6.16 ps at ss_cold). `make delay-slope`
+       sweeps the receiver's delay against vdd at each corner and records the slope in
+       doc/delay_slope.txt (-0.002 to 0.029 ps/mV, row delay_slope).
    * - DR4
      - serious
      - A self-biased first stage walks with the signal's mean after start, so a short supply-step
        run reads about 12 ps with no step at all.
      - The replica bias keeps the receiver's bias independent of the signal. supply_step compares
        each pulse with a twin run of the same deck without the step, over 30 ns after it.
-     - supply_step with a 0 mV step (row supply_step_twin, 0.1 ps or less).
+     - supply_step with a 0 mV step (row supply_step_twin, 0 ps at every corner).
    * - DR5
      - moderate
      - A margin computed from VT ln(IC/I) reads a true error scaled by VT/(VT + IC R_E), so a true
        sigma of 14 mV would read 7 mV.
      - vbias_mc measures VBE(Q2) at the design current in the same mismatch sample, from a second
        operating point with enable low, the buffer opened and the current forced into vbias.
-     - vbias_mc reads a 10 mV source in series with vtap (row vbias_offset_read, at sel 0 and 3).
+     - vbias_mc reads a 10 mV source in series with vtap (row vbias_offset_read, at sel 0 and 3,
+       9.965 to 9.975 mV where the operating point converged).
    * - DR6
      - moderate
      - Switching the select inside one run and measuring within 3 ns leaves about 21 mV of the step
        on vbias, so the ratio reads low.
      - Each select of the select deck starts from its own operating point (alterparam and reset).
-     - select at every corner (row select_ratio), compared with pulse at sel 0 and 3.
+     - select at every corner (row select_ratio, open at 1.167 at ss_hot).
    * - DR7
      - moderate
      - If Q1 cuts its current while Q2 is still off, at power-up or at enable, the kick is
        I_Q1 Z0, about 0.6 V, and Q1 sees 1.7 V.
      - The last driver holds Q1 off while hold is high. hold is high while en is low or the vbias
        detector's ok is low.
-     - startup at every corner (row vce_startup).
+     - startup at every corner (row vce_startup, 1.555 V at ff_cold).
    * - DR8
      - moderate
      - 100 pF of cap_cmim cannot sit under the coil port, and the return path it implies was in no
        model.
      - About 5 pF sits at the coil's vcc end and the 100 pF bank with its damping rppd lies behind
        it. The tank model carries 10 pH of return path.
-     - pulse and ripple at ff_cold with the return path in spice/tank_coupler.spice.
+     - pulse and ripple at ff_cold with the return path in spice/tank_coupler.spice (row vce,
+       1.49 V or less).
    * - R1
      - serious
      - Nothing detected that vbias is valid, so with vddh ramping slowly Q1 switches from about
@@ -84,21 +90,22 @@ Findings
        1.6 V.
      - vbias_gen holds a detector of Vbias - Vcc whose output ok is low by default and while vddh
        is absent. trigger_rx holds hold high, and so Q1 off, until ok rises.
-     - startup_slow, vddh ramping last and slowly (row vce_startup_slow).
+     - startup_slow, vddh ramping last over 300 ns (row vce_startup_slow, 1.33 V at ff_cold).
    * - R2
      - serious
      - With en low Q2's rest current flows from vbias through the coil into vcc, and a regulator
        that only sources lets vcc rise past the collector-emitter limit.
      - The core holds a bleed sink on vcc, on while hold is high, larger than Q2's largest rest
        current.
-     - vcc_sink, enable low with a supply that can only source (row vcc_rise).
+     - vcc_sink, enable low at sel 0 (row vcc_draw, 12.8 mA drawn at ff_cold).
    * - R3
      - moderate
      - A stopped trigger leaves the receiver at its own threshold, where a 20 mV vdd step or noise
        fires a pulse with no trigger edge.
      - The first stage's bias is offset from its threshold so that a stopped trigger parks cut low,
        with Q1 on.
-     - rx_idle, trigger stopped and a 20 mV vdd step (row false_edges).
+     - idle, whole circuit with the trigger stopped and a 20 mV vdd step (row idle_no_pulse,
+       3.1 mV).
    * - R4
      - moderate
      - The rows that the specification holds on extracted transistors can pass on the schematic
