@@ -27,3 +27,13 @@ those two devices (they dissipate nothing in operation, and with en low a cooler
 which is the safe side of the vcc_draw row). A gmin of 1e-10 S (default 1e-12 S) in the simulator
 options also converged one pulse deck on its own and is kept. It adds 0.1 nA at 1 V, far below
 the smallest bias current in the design (5 uA).
+
+Starting guess that helps one run and breaks another
+----------------------------------------------------
+
+A .nodeset of vout, vbias, Q1's base and vref_q1 converged every mismatch sample of vbias_mc at tt,
+where 5 of 30 samples had lost the operating point. The same guess in the pulse and ripple decks
+broke the operating point at ss_cold and sel 1 and 2, which converge without it. The guess is kept
+in vbias_mc only. Some operating points at ss_cold and ff_hot still fail in the q2_rest, buffer_loop,
+vbias_mc, pulse and ripple decks, with the npn13G2 self-heating node returning NaN in the first
+Newton steps. This is not fixed yet, and the rows that lose a run stand in signoff/pending.
