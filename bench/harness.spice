@@ -11,7 +11,10 @@
 xpkg vcc_ext vdd_ext vddh_ext trig_ext vcc vdd vddh vss trig package
 
 * trigger, 1.0 vpp emf behind 50 ohm, falling through 0 v at (k + 0.5) / ftrig
-vtrig trig_src 0 dc 0 sin(0 {trig_emf/2} {ftrig})
+* the gate holds it at 0 v from tpause to tresume, both zero crossings
+.param tpause=1 tresume=2
+vgate trig_gate 0 pwl(0 1 {tpause} 1 {tpause+1p} 0 {tresume} 0 {tresume+1p} 1)
+btrig trig_src 0 v = {trig_emf/2}*sin(2*pi*{ftrig}*time)*v(trig_gate)
 rtrig trig_src trig_ext 50
 
 * static pins through 1 kohm

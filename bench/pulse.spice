@@ -7,16 +7,20 @@ vvcc vcc_ext 0 dc {vcc}
 vvdd vdd_ext 0 dc {vdd}
 vvddh vddh_ext 0 dc {vddh}
 
+* a tight truncation-error control with a 1 ps cap reads the peak about 1.5 % below a run
+* capped at 0.1 ps, at a fifth of its cost
+.option trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src) v(vcc_ext) v(vdd_ext) v(vddh_ext) i(vvcc) i(vvdd) i(vvddh)
-* the step is capped at 0.5 ps because a 1 ps cap read the peak 4 % low against a 0.05 ps run
-tran 0.5p 4.6n
+* two warm-up periods, three measured, and the lobe that ends the last one's ringing
+tran 1p 6.6n
 
-* power over the last three whole periods
+* power over the three measured periods
 let supply = -(v(vcc_ext)*i(vvcc) + v(vdd_ext)*i(vvdd) + v(vddh_ext)*i(vvddh))
-meas tran power_w avg supply from=1.5n to=4.5n
+meas tran power_w avg supply from=2.5n to=5.5n
 let power_mw = power_w*1e3
 echo "power_mw = $&power_mw"
 

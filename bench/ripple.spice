@@ -9,12 +9,16 @@ vvcc vcc_ext 0 dc {vcc} sin({vcc} {ripple} 100meg)
 vvdd vdd_ext 0 dc {vdd}
 vvddh vddh_ext 0 dc {vddh}
 
+* a tight truncation-error control with a 1 ps cap reads the peak about 1.5 % below a run
+* capped at 0.1 ps, at a fifth of its cost
+.option trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src)
-* the step is capped at 0.5 ps because a 1 ps cap read the peak 4 % low against a 0.05 ps run
-tran 0.5p 12n
+* two warm-up periods, ten measured, and the lobe that ends the last one's ringing
+tran 1p 13.6n
 wrdata ripple.txt v(out) v(trig_src)
 .endc
 

@@ -7,20 +7,24 @@ vvcc vcc_ext 0 dc {vcc}
 vvdd vdd_ext 0 dc {vdd}
 vvddh vddh_ext 0 dc {vddh}
 
+* a tight truncation-error control with a 1 ps cap reads the peak about 1.5 % below a run
+* capped at 0.1 ps, at a fifth of its cost
+.option trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src)
 
+* two warm-up periods and three measured for each select
 alterparam sel=0
 reset
-* the step is capped at 0.5 ps because a 1 ps cap read the peak 4 % low against a 0.05 ps run
-tran 0.5p 3.6n
+tran 1p 5.6n
 wrdata select0.txt v(out) v(trig_src)
 
 alterparam sel=3
 reset
-tran 0.5p 3.6n
+tran 1p 5.6n
 wrdata select3.txt v(out) v(trig_src)
 .endc
 .end

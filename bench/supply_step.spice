@@ -12,13 +12,13 @@ vvddh vddh_ext 0 dc {vddh}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(trig_src)
+save v(out) v(trig_src) v(vdd_ext)
 tran 2p 35n
-wrdata step.txt v(out) v(trig_src)
+wrdata step.txt v(out) v(trig_src) v(vdd_ext)
 
 alterparam vstep=0
 reset
 tran 2p 35n
-wrdata twin.txt v(out) v(trig_src)
+wrdata twin.txt v(out) v(trig_src) v(vdd_ext)
 .endc
 .end

@@ -24,45 +24,85 @@ def _load(folder, name):
     return read(Path(folder) / name)
 
 
-def _pulses(wave, since=0.0, count=None):
-    found = pulse.pulses(wave.time, wave[OUTPUT], wave[TRIGGER], since=since)
-    if count is not None:
-        if len(found) < count:
-            raise pulse.MeasureError(f"{len(found)} whole periods in {wave.source}, {count} needed")
-        found = found[-count:]
+def _pulses(wave, since=0.0, gap=None):
+    return pulse.pulses(wave.time, wave[OUTPUT], wave[TRIGGER], since=since, gap=gap)
+
+
+def _settled(wave, warmup, count):
+    """The complete pulses after the warm-up periods, at least count of them."""
+    found = [p for p in _pulses(wave, since=warmup) if p.complete]
+    if len(found) < count:
+        raise pulse.MeasureError(
+            f"{len(found)} complete pulses after {warmup * 1e9:.3g} ns in {wave.source}, {count} needed")
     return found
 
 
-def figures_pulse(folder):
-    wave = _load(folder, "pulse.txt")
-    found = _pulses(wave, count=3)
+def figures_pulse(folder, warmup):
+    found = _settled(_load(folder, "pulse.txt"), warmup, 3)
     return {
         "fwhm_ps": max(p.fwhm for p in found) * 1e12,
         "ringing_pct": max(p.ringing for p in found) * 100,
         "peak_mv": min(p.peak for p in found) * 1e3,
         "delay_ps": float(np.mean([p.delay for p in found])) * 1e12,
+        "settle_pct": pulse.spread([p.peak for p in found]) * 100,
     }
 
 
-def figures_ripple(folder):
-    wave = _load(folder, "ripple.txt")
-    found = _pulses(wave, count=10)
+def figures_ripple(folder, warmup, ripple_hz):
+    found = _settled(_load(folder, "ripple.txt"), warmup, 10)
     return {
         "peak_min_mv": min(p.peak for p in found) * 1e3,
         "ringing_max_pct": max(p.ringing for p in found) * 100,
+        "settle_pct": pulse.drift([p.trigger for p in found], [p.peak for p in found], ripple_hz) * 100,
     }
 
 
-def figures_select(folder):
-    peaks = {}
+def figures_select(folder, warmup):
+    peaks, spreads = {}, []
     for code in (0, 3):
-        wave = _load(folder, f"select{code}.txt")
-        found = _pulses(wave, count=2)
+        found = _settled(_load(folder, f"select{code}.txt"), warmup, 2)
         peaks[code] = float(np.mean([p.peak for p in found]))
+        spreads.append(pulse.spread([p.peak for p in found]))
     return {
         "peak_sel0_mv": peaks[0] * 1e3,
         "peak_sel3_mv": peaks[3] * 1e3,
         "peak_ratio": peaks[3] / peaks[0],
+        "settle_pct": max(spreads) * 100,
+    }
+
+
+def bursts(found, gap):
+    """Pulses split into bursts wherever the trigger paused for longer than gap."""
+    groups = [[found[0]]]
+    for before, after in zip(found[:-1], found[1:]):
+        if after.trigger - before.trigger > gap:
+            groups.append([])
+        groups[-1].append(after)
+    return groups
+
+
+def figures_restart(folder, settled_count=2, least=4):
+    """First pulse of each burst against the last pulses of the same burst."""
+    wave = _load(folder, "restart.txt")
+    groups = bursts(_pulses(wave, gap=1.5 * PERIOD), 1.5 * PERIOD)
+    if len(groups) < 2:
+        raise pulse.MeasureError(f"{len(groups)} trigger burst in {wave.source}, 2 needed")
+    peak_devs, delay_devs, firsts, spreads = [], [], [], []
+    for group in groups:
+        if len(group) < least:
+            raise pulse.MeasureError(f"a burst of {len(group)} pulses, {least} needed")
+        tail = group[-settled_count:]
+        settled_peak = float(np.mean([p.peak for p in tail]))
+        settled_delay = float(np.mean([p.delay for p in tail]))
+        peak_devs.append(abs(group[0].peak - settled_peak) / settled_peak)
+        delay_devs.append(abs(group[0].delay - settled_delay))
+        firsts.append(group[0].peak)
+        spreads.append(pulse.spread([p.peak for p in tail]))
+    return {
+        "first_peak_dev_pct": max(peak_devs) * 100,
+        "first_delay_dev_ps": max(delay_devs) * 1e12,
+        "first_peak_mv": min(firsts) * 1e3,
+        "settle_pct": max(spreads) * 100,
     }
 
 
@@ -81,13 +121,35 @@ def peak_shift(stepped, twin, since, span):
     return max(shifts)
 
 
-def figures_supply_step(folder, step_time):
+def step_size(wave, step_time, column="v(vdd_ext)"):
+    """Size of the supply step, from the supply waveform on either side of the step."""
+    supply = wave[column]
+    before = supply[wave.time < step_time]
+    after = supply[wave.time > step_time + 1e-9]
+    if len(before) < 3 or len(after) < 3:
+        raise pulse.MeasureError(f"{wave.source}: too few samples around the step at {step_time:.3g} s")
+    return float(np.median(after) - np.median(before))
+
+
+def figures_supply_step(folder, step_time, span=30e-9, settled_count=5):
     stepped = _load(folder, "step.txt")
     twin = _load(folder, "twin.txt")
     since = step_time - PERIOD
     found = [_pulses(w, since=since) for w in (stepped, twin)]
-    shift = peak_shift(found[0], found[1], since, 30e-9)
-    return {"peak_shift_ps": shift * 1e12}
+    figures = {"peak_shift_ps": peak_shift(found[0], found[1], since, span) * 1e12}
+
+    # settled slope of the whole path, from the last pulses of the span
+    step = step_size(stepped, step_time)
+    if abs(step) >= 1e-3:
+        last = since + span
+        moved = {round(p.trigger / PERIOD): p.delay for p in found[0] if p.trigger < last}
+        still = {round(p.trigger / PERIOD): p.delay for p in found[1] if p.trigger < last}
+        common = sorted(set(moved) & set(still))[-settled_count:]
+        if len(common) < settled_count:
+            raise pulse.MeasureError(f"{len(common)} settled pulses paired, {settled_count} needed")
+        shift = np.mean([moved[k] - still[k] for k in common])
+        figures["path_slope_ps_per_mv"] = float(shift * 1e12 / (step * 1e3))
+    return figures
 
 
 def figures_function(folder, enable_time, low_periods=2, high_periods=8):
@@ -129,9 +191,10 @@ def figures_startup(folder, valid_time):
 
 
 BENCHES = {
-    "pulse": lambda args: figures_pulse(args.dir),
-    "ripple": lambda args: figures_ripple(args.dir),
-    "select": lambda args: figures_select(args.dir),
+    "pulse": lambda args: figures_pulse(args.dir, args.warmup),
+    "ripple": lambda args: figures_ripple(args.dir, args.warmup, args.ripple_hz),
+    "select": lambda args: figures_select(args.dir, args.warmup),
+    "restart": lambda args: figures_restart(args.dir),
     "supply_step": lambda args: figures_supply_step(args.dir, args.step_time),
     "function": lambda args: figures_function(args.dir, args.enable_time),
     "startup": lambda args: figures_startup(args.dir, args.valid_time),
@@ -142,6 +205,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--warmup", type=float, default=2e-9, help="time before the measured periods (s)")
+    parser.add_argument("--ripple-hz", type=float, default=100e6)
     parser.add_argument("--step-time", type=float, default=4e-9)
     parser.add_argument("--enable-time", type=float, default=3e-9)
     parser.add_argument("--valid-time", type=float, default=10e-9)

@@ -17,6 +17,8 @@ class Pulse:
     fwhm: float         # full width at half maximum (s)
     ringing: float      # largest excursion from 0 V after the main lobe, share of peak
     end: float          # time where the main lobe ends (s)
+    start: float = 0.0  # time where the main lobe starts (s)
+    complete: bool = False  # ringing ran on to the start of the next main lobe
 
     @property
     def delay(self):
@@ -50,12 +52,28 @@ def crossings(t, v, level, direction):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def trigger_falls(t, trigger):
-    """Falling zero crossings of the trigger, taken at its source."""
-    falls = crossings(t, trigger, 0.0, "fall")
-    if len(falls) == 0:
+def trigger_falls(t, trigger, hysteresis=0.1):
+    """Falling zero crossings of the trigger, taken at its source.
+
+    A fall counts only when the trigger swings from above to below a share of its largest
+    excursion, so a trigger held at 0 V gives none.
+    """
+    t, trigger = _check(t, trigger)
+    level = hysteresis * float(np.abs(trigger).max())
+    falls = []
+    if level > 0:
+        high = False
+        for index in np.nonzero((trigger > level) | (trigger < -level))[0]:
+            if trigger[index] > level:
+                high = True
+            elif high:
+                high = False
+                before = np.nonzero((trigger[:index] > 0) & (trigger[1:index + 1] <= 0))[0]
+                i = before[-1]
+                falls.append(t[i] + (0 - trigger[i]) * (t[i + 1] - t[i]) / (trigger[i + 1] - trigger[i]))
+    if not falls:
         raise MeasureError("the trigger never falls through 0 V")
-    return falls
+    return np.array(falls)
 
 
 def _interpolate(t, v, i, level):
@@ -63,15 +81,16 @@ def _interpolate(t, v, i, level):
 
 
 def _vertex(t, v, i, first, last):
-    """Peak time from a parabola through the highest sample and its neighbours."""
+    """Peak time and height from a parabola through the highest sample and its neighbours."""
     if i <= first or i >= last:
-        return float(t[i])
+        return float(t[i]), float(v[i])
     x = t[i - 1:i + 2] - t[i]
     y = v[i - 1:i + 2]
-    a, b, _ = np.polyfit(x, y, 2)
+    a, b, c = np.polyfit(x, y, 2)
     if a >= 0:
-        return float(t[i])
-    return float(t[i] + np.clip(-b / (2 * a), x[0], x[2]))
+        return float(t[i]), float(v[i])
+    offset = float(np.clip(-b / (2 * a), x[0], x[2]))
+    return float(t[i] + offset), max(float(v[i]), float(a * offset ** 2 + b * offset + c))
 
 
 def measure_pulse(t, v, start, stop, trigger=None, threshold=0.0):
@@ -85,8 +104,7 @@ def measure_pulse(t, v, start, stop, trigger=None, threshold=0.0):
     first, last = window[0], window[-1]
 
     i_peak = first + int(np.argmax(v[first:last + 1]))
-    peak = v[i_peak]
-    peak_time = _vertex(t, v, i_peak, first, last)
+    peak_time, peak = _vertex(t, v, i_peak, first, last)
     if peak <= threshold or peak <= 0:
         raise MeasureError(f"no pulse in {start:.4g} to {stop:.4g} s (highest {peak * 1e3:.3g} mV)")
 
@@ -112,6 +130,15 @@ def measure_pulse(t, v, start, stop, trigger=None, threshold=0.0):
         while i_end < last and v[i_end + 1] < v[i_end]:
             i_end += 1
 
+    # the lobe starts where it leaves 0 V, or at the minimum before it if it stays above
+    i_start = i_left
+    while i_start > first and v[i_start] > 0:
+        i_start -= 1
+    if v[i_start] > 0:
+        i_start = i_left
+        while i_start > first and v[i_start - 1] < v[i_start]:
+            i_start -= 1
+
     tail = np.abs(v[i_end:last + 1])
     ringing = float(tail.max()) / peak if len(tail) else 0.0
 
@@ -122,11 +149,17 @@ def measure_pulse(t, v, start, stop, trigger=None, threshold=0.0):
         fwhm=float(right - left),
         ringing=ringing,
         end=float(t[i_end]),
+        start=float(t[i_start]),
     )
 
 
-def pulses(t, v, trigger, since=0.0, until=None, lead=0.0):
-    """One pulse for each trigger fall after since, each window running to the next fall."""
+def pulses(t, v, trigger, since=0.0, until=None, lead=0.0, gap=None):
+    """One pulse for each trigger fall after since, each window running to the next fall.
+
+    A pulse's ringing runs on past its window to the start of the next main lobe, and the pulse
+    is then marked complete. Falls further apart than gap (a stopped trigger) end a burst: the
+    last pulse of a burst is measured over gap alone and stays incomplete.
+    """
     t, v = _check(t, v)
     falls = trigger_falls(t, trigger)
     end = t[-1] if until is None else min(until, t[-1])
@@ -135,12 +168,49 @@ def pulses(t, v, trigger, since=0.0, until=None, lead=0.0):
         if fall < since:
             continue
         stop = falls[index + 1] if index + 1 < len(falls) else None
+        if gap is not None and stop is not None and stop - fall > gap:
+            stop = fall + gap
         if stop is None or stop > end:
             break
         result.append(measure_pulse(t, v, fall + lead, stop + lead, trigger=fall))
     if not result:
         raise MeasureError("no whole trigger period to measure")
+
+    for current, following in zip(result[:-1], result[1:]):
+        if gap is not None and following.trigger - current.trigger > gap:
+            continue
+        between = (t >= current.end) & (t < following.start)
+        if between.any():
+            current.ringing = max(current.ringing, float(np.abs(v[between]).max()) / current.peak)
+        current.complete = True
     return result
+
+
+def spread(peaks):
+    """Largest minus smallest peak, as a share of their mean."""
+    peaks = np.asarray(peaks, dtype=float)
+    if len(peaks) < 2:
+        raise MeasureError("a spread needs at least 2 pulses")
+    if peaks.mean() <= 0:
+        raise MeasureError("mean peak is not positive")
+    return float((peaks.max() - peaks.min()) / peaks.mean())
+
+
+def drift(times, peaks, ripple_hz):
+    """Linear drift of the peaks over their span, as a share of their mean, after a sine of the
+    ripple frequency is fitted out."""
+    times = np.asarray(times, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if times.shape != peaks.shape or len(peaks) < 6:
+        raise MeasureError("a drift needs at least 6 pulses")
+    phase = 2 * np.pi * ripple_hz * times
+    span = times[-1] - times[0]
+    ramp = (times - times[0]) / span - 0.5
+    basis = np.column_stack([np.ones_like(times), np.sin(phase), np.cos(phase), ramp])
+    (mean, _, _, slope), *_ = np.linalg.lstsq(basis, peaks, rcond=None)
+    if mean <= 0:
+        raise MeasureError("mean peak is not positive")
+    return float(abs(slope) / mean)
 
 
 def lobes(t, v, start, stop, level):

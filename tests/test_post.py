@@ -20,50 +20,145 @@ def write_train(path, periods, peaks, fwhms, **options):
 
 
 def test_pulse_bench(tmp_path, capsys):
-    dips = [-0.03, 0, -0.012, -0.018, 0]
-    peaks = [0.05, 0.1, 0.1, 0.09, 0.1]
-    write_train(tmp_path / "pulse.txt", 4.6, peaks, [9e-12, 5e-12, 6e-12, 5e-12, 5e-12], dips=dips)
+    # the first two periods are warm-up, the last one has no following lobe
+    dips = [-0.03, 0, -0.012, -0.018, 0, 0, -0.04]
+    peaks = [0.05, 0.1, 0.1, 0.09, 0.1, 0.1, 0.1]
+    fwhms = [9e-12, 5e-12, 6e-12, 5e-12, 5e-12, 5e-12, 8e-12]
+    write_train(tmp_path / "pulse.txt", 6.6, peaks, fwhms, dips=dips)
     printed = figures(capsys, "pulse", "--dir", str(tmp_path))
     assert printed["fwhm_ps"] == pytest.approx(6.0, abs=0.03)
     assert printed["ringing_pct"] == pytest.approx(20.0, abs=0.3)
     assert printed["peak_mv"] == pytest.approx(90.0, abs=0.1)
     assert printed["delay_ps"] == pytest.approx(150.0, abs=0.3)
+    assert printed["settle_pct"] == pytest.approx(10 / 96.667 * 100, rel=1e-3)
+
+
+def test_pulse_bench_counts_the_dip_before_the_next_lobe(tmp_path, capsys):
+    # a dip 100 ps after a trigger fall lies in the window of the next pulse, before its lobe
+    t = time_axis(6.6)
+    v = train(t, [0.1] * 7, [5e-12] * 7)
+    v -= 0.025 * np.exp(-4 * np.log(2) * ((t - 4.6e-9) / 20e-12) ** 2)
+    write_wrdata(tmp_path / "pulse.txt", t, {"v(out)": v, "v(trig_src)": trigger(t)})
+    printed = figures(capsys, "pulse", "--dir", str(tmp_path))
+    assert printed["ringing_pct"] == pytest.approx(25.0, abs=0.2)
+
+
+def test_pulse_bench_needs_three_settled_pulses(tmp_path, capsys):
+    write_train(tmp_path / "pulse.txt", 4.6, [0.1] * 5, [5e-12] * 5)
+    assert post.main(["pulse", "--dir", str(tmp_path)]) == 1
+    assert "3 needed" in capsys.readouterr().err
 
 
 def test_ripple_bench_needs_ten_pulses(tmp_path, capsys):
-    write_train(tmp_path / "ripple.txt", 9.6, [0.1] * 10, [5e-12] * 10)
+    write_train(tmp_path / "ripple.txt", 12.6, [0.1] * 13, [5e-12] * 13)
     assert post.main(["ripple", "--dir", str(tmp_path)]) == 1
     assert "10 needed" in capsys.readouterr().err
 
 
+def ripple_peaks(count, drift=0.0, depth=0.01):
+    falls = (np.arange(count) + 0.5) * PERIOD
+    ramp = drift * (falls - falls[2]) / (9 * PERIOD)
+    return list(0.1 + depth * np.sin(2 * np.pi * 100e6 * falls + 0.7) + ramp)
+
+
 def test_ripple_bench(tmp_path, capsys):
-    peaks = [0.1] * 12
+    peaks = ripple_peaks(14)
     peaks[7] = 0.082
-    write_train(tmp_path / "ripple.txt", 12, peaks, [5e-12] * 12)
+    write_train(tmp_path / "ripple.txt", 13.6, peaks, [5e-12] * 14)
     printed = figures(capsys, "ripple", "--dir", str(tmp_path))
     assert printed["peak_min_mv"] == pytest.approx(82.0, abs=0.1)
 
 
+@pytest.mark.parametrize("drift", [0.0, 0.002, -0.003])
+def test_ripple_settledness_fits_out_the_ripple(tmp_path, capsys, drift):
+    # a 1 mV step of 0.1 V over the ten measured pulses is a drift of 1 %
+    write_train(tmp_path / "ripple.txt", 13.6, ripple_peaks(14, drift), [5e-12] * 14)
+    printed = figures(capsys, "ripple", "--dir", str(tmp_path))
+    assert printed["settle_pct"] == pytest.approx(abs(drift) / (0.1 + drift / 2) * 100, abs=0.01)
+
+
 @pytest.mark.parametrize("low, high", [(0.08, 0.11), (0.11, 0.08)])
 def test_select_ratio_is_sel3_over_sel0(tmp_path, capsys, low, high):
-    write_train(tmp_path / "select0.txt", 4, [low] * 4, [5e-12] * 4)
-    write_train(tmp_path / "select3.txt", 4, [high] * 4, [5e-12] * 4)
+    write_train(tmp_path / "select0.txt", 5.6, [low] * 6, [5e-12] * 6)
+    write_train(tmp_path / "select3.txt", 5.6, [high] * 6, [5e-12] * 6)
     printed = figures(capsys, "select", "--dir", str(tmp_path))
     assert printed["peak_ratio"] == pytest.approx(high / low, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.102), (0.102, 0.1)])
+def test_select_settledness_is_the_worse_select(tmp_path, capsys, first, second):
+    write_train(tmp_path / "select0.txt", 5.6, [0.08] * 6, [5e-12] * 6)
+    write_train(tmp_path / "select3.txt", 5.6, [0.1, 0.1, first, second, 0.101, 0.1], [5e-12] * 6)
+    printed = figures(capsys, "select", "--dir", str(tmp_path))
+    assert printed["settle_pct"] == pytest.approx(0.002 / 0.101 * 100, rel=1e-3)
+
+
+def write_restart(path, first_peaks, first_delays):
+    # two bursts of five periods with the trigger held at 0 V for ten periods between them
+    t = time_axis(20.6)
+    gate = ((t < 5e-9) | (t >= 15e-9)).astype(float)
+    v = np.zeros_like(t)
+    for burst, start in enumerate((0, 15)):
+        for k in range(5):
+            peak = first_peaks[burst] if k == 0 else 0.1
+            delay = first_delays[burst] if k == 0 else 150e-12
+            centre = (start + k + 0.5) * PERIOD + delay
+            v += peak * np.exp(-4 * np.log(2) * ((t - centre) / 5e-12) ** 2)
+    write_wrdata(path, t, {"v(out)": v, "v(trig_src)": trigger(t) * gate})
+
+
+@pytest.mark.parametrize("first_peaks, first_delays", [
+    ((0.093, 0.098), (150e-12, 152.5e-12)),
+    ((0.098, 0.093), (152.5e-12, 150e-12)),
+])
+def test_restart_takes_the_worse_burst(tmp_path, capsys, first_peaks, first_delays):
+    write_restart(tmp_path / "restart.txt", first_peaks, first_delays)
+    printed = figures(capsys, "restart", "--dir", str(tmp_path))
+    assert printed["first_peak_dev_pct"] == pytest.approx(7.0, abs=0.01)
+    assert printed["first_delay_dev_ps"] == pytest.approx(2.5, abs=0.05)
+    assert printed["first_peak_mv"] == pytest.approx(93.0, abs=0.01)
+    assert printed["settle_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_restart_needs_two_bursts(tmp_path, capsys):
+    write_train(tmp_path / "restart.txt", 8.6, [0.1] * 9, [5e-12] * 9)
+    assert post.main(["restart", "--dir", str(tmp_path)]) == 1
+    assert "2 needed" in capsys.readouterr().err
+
+
+def write_step(path, t, shift, step):
+    # pulses move by shift from period 10 to 19 and by half of it later, vdd steps at 4 ns
+    stepped = np.zeros_like(t)
+    for k in range(36):
+        moved = shift if 10 <= k < 20 else shift / 2 if k >= 20 else 0
+        stepped += train(t, [0.1 if i == k else 0 for i in range(36)], [5e-12] * 36, delay=150e-12 + moved)
+    supply = 1.2 + step * (t > 4e-9)
+    write_wrdata(path, t, {"v(out)": stepped, "v(trig_src)": trigger(t), "v(vdd_ext)": supply})
+
+
+def write_twin(path, t):
+    write_wrdata(path, t, {"v(out)": train(t, [0.1] * 36, [5e-12] * 36), "v(trig_src)": trigger(t),
+                           "v(vdd_ext)": np.full_like(t, 1.2)})
 
 
 @pytest.mark.parametrize("shift", [2.5e-12, -4e-12])
 def test_supply_step_shift(tmp_path, capsys, shift):
     t = time_axis(36)
-    delays = [150e-12] * 36
-    write_wrdata(tmp_path / "twin.txt", t, {"v(out)": train(t, [0.1] * 36, [5e-12] * 36), "v(trig_src)": trigger(t)})
-    stepped = np.zeros_like(t)
-    for k in range(36):
-        moved = shift if k >= 10 and k < 20 else shift / 2 if k >= 20 else 0
-        stepped += train(t, [0.1 if i == k else 0 for i in range(36)], [5e-12] * 36, delay=delays[k] + moved)
-    write_wrdata(tmp_path / "step.txt", t, {"v(out)": stepped, "v(trig_src)": trigger(t)})
+    write_twin(tmp_path / "twin.txt", t)
+    write_step(tmp_path / "step.txt", t, shift, 0.02)
     printed = figures(capsys, "supply_step", "--dir", str(tmp_path), "--step-time", "4e-9")
     assert printed["peak_shift_ps"] == pytest.approx(abs(shift) * 1e12, abs=0.3)
+    # settled: half the shift over 20 mV, with its sign
+    assert printed["path_slope_ps_per_mv"] == pytest.approx(shift / 2 * 1e12 / 20, abs=0.005)
+
+
+def test_supply_step_without_a_step_prints_no_slope(tmp_path, capsys):
+    t = time_axis(36)
+    write_twin(tmp_path / "twin.txt", t)
+    write_step(tmp_path / "step.txt", t, 0.0, 0.0)
+    printed = figures(capsys, "supply_step", "--dir", str(tmp_path), "--step-time", "4e-9")
+    assert printed["peak_shift_ps"] == pytest.approx(0.0, abs=0.05)
+    assert "path_slope_ps_per_mv" not in printed
 
 
 def test_supply_step_needs_the_whole_span(tmp_path, capsys):
@@ -71,6 +166,13 @@ def test_supply_step_needs_the_whole_span(tmp_path, capsys):
         write_train(tmp_path / name, 12, [0.1] * 12, [5e-12] * 12)
     assert post.main(["supply_step", "--dir", str(tmp_path)]) == 1
     assert "paired" in capsys.readouterr().err
+
+
+def test_supply_step_needs_the_supply_column(tmp_path, capsys):
+    for name in ("twin.txt", "step.txt"):
+        write_train(tmp_path / name, 36, [0.1] * 36, [5e-12] * 36)
+    assert post.main(["supply_step", "--dir", str(tmp_path)]) == 1
+    assert "no column 'v(vdd_ext)'" in capsys.readouterr().err
 
 
 def test_supply_step_missing_twin_fails(tmp_path, capsys):

@@ -165,3 +165,60 @@ def test_peak_time_between_samples(offset):
     centre = 0.6e-9 + offset
     found = pulse.measure_pulse(t, gaussian(t, centre, 0.1, 5e-12), 0.5e-9, 1.0e-9)
     assert found.time == pytest.approx(centre, abs=0.05e-12)
+
+
+def test_ringing_runs_on_to_the_next_lobe():
+    t = time_axis(3)
+    v = train(t, [0.1] * 3, [5e-12] * 3)
+    v -= 0.03 * np.exp(-4 * np.log(2) * ((t - 1.6e-9) / 20e-12) ** 2)
+    found = pulse.pulses(t, v, trigger(t))
+    assert [p.complete for p in found] == [True, False]
+    assert found[0].ringing == pytest.approx(0.3, rel=0.01)
+    assert found[1].ringing < 0.01
+
+
+def test_pause_ends_a_burst():
+    t = time_axis(8)
+    gate = ((t < 3e-9) | (t >= 5e-9)).astype(float)
+    v = train(t, [0.1, 0.1, 0.1, 0, 0, 0.1, 0.1, 0.1], [5e-12] * 8)
+    found = pulse.pulses(t, v, trigger(t) * gate, gap=1.5 * PERIOD)
+    assert [round(p.trigger * 1e9, 2) for p in found] == [0.5, 1.5, 2.5, 5.5, 6.5]
+    assert [p.complete for p in found] == [True, True, False, True, False]
+
+
+@pytest.mark.parametrize("peaks", [(0.1, 0.095, 0.1), (0.095, 0.1, 0.1)])
+def test_spread_in_any_order(peaks):
+    assert pulse.spread(peaks) == pytest.approx(0.005 / 0.09833, rel=1e-3)
+
+
+def test_spread_needs_two_pulses():
+    with pytest.raises(pulse.MeasureError, match="at least 2"):
+        pulse.spread([0.1])
+
+
+@pytest.mark.parametrize("slope", [0.0, 0.004, -0.004])
+def test_drift_with_ripple_fitted_out(slope):
+    times = (np.arange(10) + 0.5) * PERIOD
+    peaks = 0.1 + 0.01 * np.sin(2 * np.pi * 100e6 * times + 1.1) + slope * np.arange(10) / 9
+    assert pulse.drift(times, peaks, 100e6) == pytest.approx(abs(slope) / (0.1 + slope / 2), rel=1e-3)
+
+
+def test_drift_of_ripple_alone_is_not_a_fit_of_the_wrong_frequency():
+    times = (np.arange(10) + 0.5) * PERIOD
+    peaks = 0.1 + 0.01 * np.sin(2 * np.pi * 100e6 * times)
+    assert pulse.drift(times, peaks, 100e6) < 1e-6
+    assert pulse.drift(times, peaks, 50e6) > 0.01
+
+
+def test_peak_height_between_samples():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    found = pulse.measure_pulse(t, gaussian(t, 0.6e-9 + 0.25e-12, 0.1, 4.5e-12), 0.5e-9, 1.0e-9)
+    # the highest sample alone reads 0.8 % low here
+    assert found.peak == pytest.approx(0.1, rel=5e-4)
+
+
+def test_trigger_held_near_zero_gives_no_fall():
+    t = time_axis(3)
+    held = trigger(t) * (t < 1e-9) + 1e-4 * np.sin(2 * np.pi * 7e9 * t) * (t >= 1e-9)
+    falls = pulse.trigger_falls(t, held)
+    assert falls == pytest.approx([0.5e-9], abs=0.01e-12)

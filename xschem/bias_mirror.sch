@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=iref}
-C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vref_q1}
+C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vhi}
+C {devices/opin.sym} -400 280 0 0 {name=p8 lab=vmid}
+C {devices/opin.sym} -400 320 0 0 {name=p9 lab=itail}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vq3}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=ib_rx}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=ib_gen}
@@ -65,19 +67,6 @@ C {devices/lab_pin.sym} 500 0 0 0 {name=l_MPIN_G lab=pgate}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l_MPIN_S lab=vddh}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l_MPIN_B lab=vddh}
 T {five 20 ua units} 630 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 160 0 0 {name=MPQ1
-l=2u
-w=8u
-ng=1
-m=74
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 190 0 1 {name=l_MPQ1_D lab=vref_q1}
-C {devices/lab_pin.sym} 500 160 0 0 {name=l_MPQ1_G lab=pgate}
-C {devices/lab_pin.sym} 540 130 0 1 {name=l_MPQ1_S lab=vddh}
-C {devices/lab_pin.sym} 540 160 0 1 {name=l_MPQ1_B lab=vddh}
-T {about 1.35 ma, 1:16 of q1} 630 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MPGEN
 l=2u
 w=8u
@@ -104,40 +93,32 @@ C {devices/lab_pin.sym} 500 480 0 0 {name=l_MPQ3_G lab=pgate}
 C {devices/lab_pin.sym} 540 450 0 1 {name=l_MPQ3_S lab=vddh}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l_MPQ3_B lab=vddh}
 T {80 ua, q3 idles just below conduction} 630 470 0 0 0.2 0.2 {}
-T {q1 and q3 references} 1000 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=QREF
-model="npn13G2"
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l_QREF_C lab=vref_q1}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l_QREF_B lab=ref_base}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l_QREF_E lab=vss}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l_QREF_S lab=vss}
-T {1:16 to q1} 1150 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=MRO
-l=0.13u
-w=0.75u
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 640 0 0 {name=MPHI
+l=2u
+w=8u
 ng=1
-m=1
-model=sg13_lv_pmos
+m=100
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 190 0 1 {name=l_MRO_D lab=ref_base}
-C {devices/lab_pin.sym} 1020 160 0 0 {name=l_MRO_G lab=vss}
-C {devices/lab_pin.sym} 1060 130 0 1 {name=l_MRO_S lab=vref_q1}
-C {devices/lab_pin.sym} 1060 160 0 1 {name=l_MRO_B lab=vref_q1}
-T {1:16 replica of the base switch} 1150 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1040 320 0 0 {name=QR3
-model="npn13G2"
+C {devices/lab_pin.sym} 540 670 0 1 0 {name=l_MPHI_D lab=vhi}
+C {devices/lab_pin.sym} 500 640 0 0 0 {name=l_MPHI_G lab=pgate}
+C {devices/lab_pin.sym} 540 610 0 1 0 {name=l_MPHI_S lab=vddh}
+C {devices/lab_pin.sym} 540 640 0 1 0 {name=l_MPHI_B lab=vddh}
+T {2 ma into the q1 level stack, stiff against the base charge} 630 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MPTAIL
+l=2u
+w=8u
+ng=1
+m=10
+model=sg13_hv_pmos
 spiceprefix=X
-Nx=1
 }
-C {devices/lab_pin.sym} 1060 290 0 1 {name=l_QR3_C lab=ref_base}
-C {devices/lab_pin.sym} 1020 320 0 0 {name=l_QR3_B lab=vq3}
-C {devices/lab_pin.sym} 1060 350 0 1 {name=l_QR3_E lab=vss}
-C {devices/lab_pin.sym} 1060 320 0 1 {name=l_QR3_S lab=vss}
-T {1:16 replica of the q3 idle current} 1150 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 830 0 1 0 {name=l_MPTAIL_D lab=itail}
+C {devices/lab_pin.sym} 500 800 0 0 0 {name=l_MPTAIL_G lab=pgate}
+C {devices/lab_pin.sym} 540 770 0 1 0 {name=l_MPTAIL_S lab=vddh}
+C {devices/lab_pin.sym} 540 800 0 1 0 {name=l_MPTAIL_B lab=vddh}
+T {200 ua into the tail reference diode} 630 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 480 0 0 {name=QQ3
 model="npn13G2"
 spiceprefix=X
@@ -148,3 +129,38 @@ C {devices/lab_pin.sym} 1020 480 0 0 {name=l_QQ3_B lab=vq3}
 C {devices/lab_pin.sym} 1060 510 0 1 {name=l_QQ3_E lab=vss}
 C {devices/lab_pin.sym} 1060 480 0 1 {name=l_QQ3_S lab=vss}
 T {q3 idles at 1.6 times its current} 1150 470 0 0 0.2 0.2 {}
+T {q1 and q1d base levels} 1000 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RHI
+w=4e-6
+l=1.7e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1040 -30 0 1 0 {name=l_RHI_P lab=vhi}
+C {devices/lab_pin.sym} 1040 30 0 1 0 {name=l_RHI_M lab=vmid}
+T {about 120 ohm, vhi 240 mv above vmid: q1 keeps 98 % of the tail at 85 c} 1150 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 160 0 0 {name=QMID
+model="npn13G2"
+spiceprefix=X
+Nx=2
+}
+C {devices/lab_pin.sym} 1060 130 0 1 0 {name=l_QMID_C lab=vmid}
+C {devices/lab_pin.sym} 1020 160 0 0 0 {name=l_QMID_B lab=vmid}
+C {devices/lab_pin.sym} 1060 190 0 1 0 {name=l_QMID_E lab=mid_emitter}
+C {devices/lab_pin.sym} 1060 160 0 1 0 {name=l_QMID_S lab=vss}
+T {density near q1d, so vmid tracks its vbe} 1150 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=RMID
+w=8e-6
+l=2.4e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1040 290 0 1 0 {name=l_RMID_P lab=mid_emitter}
+C {devices/lab_pin.sym} 1040 350 0 1 0 {name=l_RMID_M lab=vss}
+T {about 85 ohm, puts the tail near 0.17 v while q1d conducts} 1150 310 0 0 0.2 0.2 {}

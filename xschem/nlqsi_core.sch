@@ -6,13 +6,15 @@ S {}
 E {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=cut}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=hold}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=vref_q1}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=vhi}
+C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=vmid}
+C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=itail}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vq3}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vbias}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vout}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vcc_coil}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vcc}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdr}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
 T {tank current switch q1} -40 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1A
@@ -22,9 +24,9 @@ Nx=8
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l_Q1A_C lab=vout}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_Q1A_B lab=base_q1}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_Q1A_E lab=vss}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l_Q1A_E lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l_Q1A_S lab=vss}
-T {half of q1, nx 16 at 1:16 to the reference} 110 -10 0 0 0.2 0.2 {}
+T {half of q1, nx 16 carries the tail current} 110 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=Q1B
 model="npn13G2"
 spiceprefix=X
@@ -32,7 +34,7 @@ Nx=8
 }
 C {devices/lab_pin.sym} 20 130 0 1 {name=l_Q1B_C lab=vout}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l_Q1B_B lab=base_q1}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l_Q1B_E lab=vss}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l_Q1B_E lab=tail}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l_Q1B_S lab=vss}
 T {half of q1, nx 16 for less vout and base load} 110 150 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 320 0 0 {name=CW1 value=5f m=1}
@@ -43,6 +45,52 @@ C {devices/capa.sym} 0 480 0 0 {name=CW2 value=5f m=1}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l_CW2_p lab=base_q1}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l_CW2_m lab=vss}
 T {wire load, q1 base} 110 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 640 0 0 {name=Q1DA
+model="npn13G2"
+spiceprefix=X
+Nx=8
+}
+C {devices/lab_pin.sym} 20 610 0 1 0 {name=l_Q1DA_C lab=vcc_coil}
+C {devices/lab_pin.sym} -20 640 0 0 0 {name=l_Q1DA_B lab=vmid}
+C {devices/lab_pin.sym} 20 670 0 1 0 {name=l_Q1DA_E lab=tail}
+C {devices/lab_pin.sym} 20 640 0 1 0 {name=l_Q1DA_S lab=vss}
+T {half of q1d, takes the tail while q1 is cut} 110 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q1DB
+model="npn13G2"
+spiceprefix=X
+Nx=8
+}
+C {devices/lab_pin.sym} 20 770 0 1 0 {name=l_Q1DB_C lab=vcc_coil}
+C {devices/lab_pin.sym} -20 800 0 0 0 {name=l_Q1DB_B lab=vmid}
+C {devices/lab_pin.sym} 20 830 0 1 0 {name=l_Q1DB_E lab=tail}
+C {devices/lab_pin.sym} 20 800 0 1 0 {name=l_Q1DB_S lab=vss}
+T {half of q1d, same size as q1} 110 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MT
+l=2u
+w=100u
+ng=10
+m=72
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 930 0 1 0 {name=l_MT_D lab=tail}
+C {devices/lab_pin.sym} -20 960 0 0 0 {name=l_MT_G lab=itail}
+C {devices/lab_pin.sym} 20 990 0 1 0 {name=l_MT_S lab=vss}
+C {devices/lab_pin.sym} 20 960 0 1 0 {name=l_MT_B lab=vss}
+T {tail sink, 144 times itail, long for a flat current from 0.15 v} 110 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MTD
+l=2u
+w=50u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1090 0 1 0 {name=l_MTD_D lab=itail}
+C {devices/lab_pin.sym} -20 1120 0 0 0 {name=l_MTD_G lab=itail}
+C {devices/lab_pin.sym} 20 1150 0 1 0 {name=l_MTD_S lab=vss}
+C {devices/lab_pin.sym} 20 1120 0 1 0 {name=l_MTD_B lab=vss}
+T {reference diode of the sink} 110 1110 0 0 0.2 0.2 {}
 T {damping device q2} 480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q2A
 model="npn13G2"
@@ -68,8 +116,7 @@ C {devices/capa.sym} 520 320 0 0 {name=CW3 value=10f m=1}
 C {devices/lab_pin.sym} 520 290 0 1 {name=l_CW3_p lab=vbias}
 C {devices/lab_pin.sym} 520 350 0 1 {name=l_CW3_m lab=vss}
 T {wire load, vbias} 630 310 0 0 0.2 0.2 {}
-T {last driver, kick path} 1000 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPA2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPA
 l=0.13u
 w=20u
 ng=2
@@ -77,12 +124,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l_MPA2_D lab=on_mid}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l_MPA2_G lab=hold}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l_MPA2_S lab=vdd}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l_MPA2_B lab=vdd}
-T {nor, series pair resets the kick} 1150 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=MPA
+C {devices/lab_pin.sym} 1060 30 0 1 0 {name=l_MPA_D lab=on}
+C {devices/lab_pin.sym} 1020 0 0 0 0 {name=l_MPA_G lab=cut}
+C {devices/lab_pin.sym} 1060 -30 0 1 0 {name=l_MPA_S lab=vdr}
+C {devices/lab_pin.sym} 1060 0 0 1 0 {name=l_MPA_B lab=vdr}
+T {nand, ends the kick when cut_late falls} 1150 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=MPA2
 l=0.13u
 w=20u
 ng=2
@@ -90,11 +137,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 190 0 1 {name=l_MPA_D lab=on}
-C {devices/lab_pin.sym} 1020 160 0 0 {name=l_MPA_G lab=cut}
-C {devices/lab_pin.sym} 1060 130 0 1 {name=l_MPA_S lab=on_mid}
-C {devices/lab_pin.sym} 1060 160 0 1 {name=l_MPA_B lab=vdd}
-T {nor, series pair resets the kick} 1150 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 190 0 1 0 {name=l_MPA2_D lab=on}
+C {devices/lab_pin.sym} 1020 160 0 0 0 {name=l_MPA2_G lab=cut_late}
+C {devices/lab_pin.sym} 1060 130 0 1 0 {name=l_MPA2_S lab=vdr}
+C {devices/lab_pin.sym} 1060 160 0 1 0 {name=l_MPA2_B lab=vdr}
+T {nand, ends the kick when cut_late falls} 1150 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=MNA
 l=0.13u
 w=32u
@@ -103,24 +150,25 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 290 0 1 {name=l_MNA_D lab=on}
-C {devices/lab_pin.sym} 1020 320 0 0 {name=l_MNA_G lab=cut}
-C {devices/lab_pin.sym} 1060 350 0 1 {name=l_MNA_S lab=vss}
-C {devices/lab_pin.sym} 1060 320 0 1 {name=l_MNA_B lab=vss}
-T {fast fall of on} 1150 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 290 0 1 0 {name=l_MNA_D lab=on}
+C {devices/lab_pin.sym} 1020 320 0 0 0 {name=l_MNA_G lab=cut}
+C {devices/lab_pin.sym} 1060 350 0 1 0 {name=l_MNA_S lab=on_mid}
+C {devices/lab_pin.sym} 1060 320 0 1 0 {name=l_MNA_B lab=vss}
+T {fast fall of on, the cut edge} 1150 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MNA2
 l=0.13u
-w=1u
-ng=1
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 450 0 1 {name=l_MNA2_D lab=on}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l_MNA2_G lab=hold}
-C {devices/lab_pin.sym} 1060 510 0 1 {name=l_MNA2_S lab=vss}
-C {devices/lab_pin.sym} 1060 480 0 1 {name=l_MNA2_B lab=vss}
-T {nor, hold stops the kicks} 1150 470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 450 0 1 0 {name=l_MNA2_D lab=on_mid}
+C {devices/lab_pin.sym} 1020 480 0 0 0 {name=l_MNA2_G lab=cut_late}
+C {devices/lab_pin.sym} 1060 510 0 1 0 {name=l_MNA2_S lab=vss}
+C {devices/lab_pin.sym} 1060 480 0 1 0 {name=l_MNA2_B lab=vss}
+T {series pair, already on at the cut} 1150 470 0 0 0.2 0.2 {}
+T {last driver, kick path} 1000 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPB
 l=0.13u
 w=72u
@@ -131,8 +179,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 670 0 1 {name=l_MPB_D lab=kick}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l_MPB_G lab=on}
-C {devices/lab_pin.sym} 1060 610 0 1 {name=l_MPB_S lab=vdd}
-C {devices/lab_pin.sym} 1060 640 0 1 {name=l_MPB_B lab=vdd}
+C {devices/lab_pin.sym} 1060 610 0 1 {name=l_MPB_S lab=vdr}
+C {devices/lab_pin.sym} 1060 640 0 1 {name=l_MPB_B lab=vdr}
 T {sharp kick edge into ckick} 1150 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MNB
 l=0.13u
@@ -152,75 +200,23 @@ C {devices/lab_pin.sym} 1040 930 0 1 {name=l_CW5_p lab=kick}
 C {devices/lab_pin.sym} 1040 990 0 1 {name=l_CW5_m lab=vss}
 T {wire load, kick node} 1150 950 0 0 0.2 0.2 {}
 T {switch pair on the q1 base} 1520 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPN1
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l_MPN1_D lab=nor_mid}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l_MPN1_G lab=hold}
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l_MPN1_S lab=vdd}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l_MPN1_B lab=vdd}
-T {nor, turn-on edge} 1670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 160 0 0 {name=MPN2
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 190 0 1 {name=l_MPN2_D lab=switch_n}
-C {devices/lab_pin.sym} 1540 160 0 0 {name=l_MPN2_G lab=cut}
-C {devices/lab_pin.sym} 1580 130 0 1 {name=l_MPN2_S lab=nor_mid}
-C {devices/lab_pin.sym} 1580 160 0 1 {name=l_MPN2_B lab=vdd}
-T {nor, turn-on edge} 1670 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 320 0 0 {name=MNN1
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 290 0 1 {name=l_MNN1_D lab=switch_n}
-C {devices/lab_pin.sym} 1540 320 0 0 {name=l_MNN1_G lab=cut}
-C {devices/lab_pin.sym} 1580 350 0 1 {name=l_MNN1_S lab=vss}
-C {devices/lab_pin.sym} 1580 320 0 1 {name=l_MNN1_B lab=vss}
-T {nor, not on the cut edge} 1670 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 480 0 0 {name=MNN2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 450 0 1 {name=l_MNN2_D lab=switch_n}
-C {devices/lab_pin.sym} 1540 480 0 0 {name=l_MNN2_G lab=hold}
-C {devices/lab_pin.sym} 1580 510 0 1 {name=l_MNN2_S lab=vss}
-C {devices/lab_pin.sym} 1580 480 0 1 {name=l_MNN2_B lab=vss}
-T {nor, static hold} 1670 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 640 0 0 {name=MPC
 l=0.13u
-w=6u
-ng=1
+w=48u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 670 0 1 {name=l_MPC_D lab=off}
 C {devices/lab_pin.sym} 1540 640 0 0 {name=l_MPC_G lab=switch_n}
-C {devices/lab_pin.sym} 1580 610 0 1 {name=l_MPC_S lab=vdd}
-C {devices/lab_pin.sym} 1580 640 0 1 {name=l_MPC_B lab=vdd}
-T {turns mon off after the kick} 1670 630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1580 610 0 1 {name=l_MPC_S lab=vdr}
+C {devices/lab_pin.sym} 1580 640 0 1 {name=l_MPC_B lab=vdr}
+T {turns mon off within the kick delay} 1670 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=MNC
 l=0.13u
-w=6u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -229,10 +225,10 @@ C {devices/lab_pin.sym} 1580 770 0 1 {name=l_MNC_D lab=off}
 C {devices/lab_pin.sym} 1540 800 0 0 {name=l_MNC_G lab=switch_n}
 C {devices/lab_pin.sym} 1580 830 0 1 {name=l_MNC_S lab=vss}
 C {devices/lab_pin.sym} 1580 800 0 1 {name=l_MNC_B lab=vss}
-T {turn-on edge} 1670 790 0 0 0.2 0.2 {}
+T {turns mon on at the end of the kick} 1670 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 960 0 0 {name=MPE
 l=0.13u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -240,12 +236,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 990 0 1 {name=l_MPE_D lab=charge}
 C {devices/lab_pin.sym} 1540 960 0 0 {name=l_MPE_G lab=off}
-C {devices/lab_pin.sym} 1580 930 0 1 {name=l_MPE_S lab=vdd}
-C {devices/lab_pin.sym} 1580 960 0 1 {name=l_MPE_B lab=vdd}
+C {devices/lab_pin.sym} 1580 930 0 1 {name=l_MPE_S lab=vdr}
+C {devices/lab_pin.sym} 1580 960 0 1 {name=l_MPE_B lab=vdr}
 T {weak, spreads the turn-on charge} 1670 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1120 0 0 {name=MNE
 l=0.13u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -256,40 +252,44 @@ C {devices/lab_pin.sym} 1540 1120 0 0 {name=l_MNE_G lab=off}
 C {devices/lab_pin.sym} 1580 1150 0 1 {name=l_MNE_S lab=vss}
 C {devices/lab_pin.sym} 1580 1120 0 1 {name=l_MNE_B lab=vss}
 T {discharges con after the cut} 1670 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 1280 0 0 {name=CON model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1280 0 0 {name=CON model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1250 0 1 {name=l_CON_c0 lab=charge}
 C {devices/lab_pin.sym} 1560 1310 0 1 {name=l_CON_c1 lab=base_q1}
-T {150 ff, most of the q1 turn-on charge} 1670 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1440 0 0 {name=MON
-l=0.13u
-w=12u
-ng=1
+T {300 ff, most of the q1 turn-on charge, so vhi carries little of it} 1670 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1440 0 0 {name=MON
+l=0.4u
+w=100u
+ng=10
 m=1
-model=sg13_lv_pmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 1470 0 1 {name=l_MON_D lab=base_q1}
 C {devices/lab_pin.sym} 1540 1440 0 0 {name=l_MON_G lab=off}
-C {devices/lab_pin.sym} 1580 1410 0 1 {name=l_MON_S lab=vref_q1}
-C {devices/lab_pin.sym} 1580 1440 0 1 {name=l_MON_B lab=vref_q1}
-T {small, little drain load on q1 base} 1670 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=MOFF
-l=0.13u
+C {devices/lab_pin.sym} 1580 1410 0 1 {name=l_MON_S lab=vhi}
+C {devices/lab_pin.sym} 1580 1440 0 1 {name=l_MON_B lab=vhi}
+T {thick oxide for vhi up to 1.4 v, 100 ohm against the base and q3 idle current} 1670 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1600 0 0 {name=MOFF
+l=0.45u
 w=4u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 1570 0 1 {name=l_MOFF_D lab=base_q1}
 C {devices/lab_pin.sym} 1540 1600 0 0 {name=l_MOFF_G lab=off}
 C {devices/lab_pin.sym} 1580 1630 0 1 {name=l_MOFF_S lab=vss}
 C {devices/lab_pin.sym} 1580 1600 0 1 {name=l_MOFF_B lab=vss}
-T {holds q1 off after the kick} 1670 1590 0 0 0.2 0.2 {}
+T {thick oxide, holds q1 off after the kick} 1670 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 1760 0 0 {name=CREF model=cap_cmim w=58e-6 l=58e-6 m=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1730 0 1 {name=l_CREF_c0 lab=vref_q1}
+C {devices/lab_pin.sym} 1560 1730 0 1 {name=l_CREF_c0 lab=vhi}
 C {devices/lab_pin.sym} 1560 1790 0 1 {name=l_CREF_c1 lab=vss}
-T {20 pf, rest of the base charge} 1670 1750 0 0 0.2 0.2 {}
+T {20 pf, carries the turn-on charge} 1670 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1920 0 0 {name=CMID model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1890 0 1 0 {name=l_CMID_c0 lab=vmid}
+C {devices/lab_pin.sym} 1560 1950 0 1 0 {name=l_CMID_c1 lab=vss}
+T {5 pf, carries the base current of q1d} 1670 1910 0 0 0.2 0.2 {}
 T {discharge device q3} 2040 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 2080 0 0 0 {name=Q3A
 model="npn13G2"
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 2080 350 0 1 {name=l_CKICK_c1 lab=base_q3}
 T {165 ff, above the q3 base capacitance} 2190 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2080 480 0 0 {name=RQ3
 w=0.5e-6
-l=1.17e-6
+l=0.58e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -326,7 +326,7 @@ m=1
 }
 C {devices/lab_pin.sym} 2080 450 0 1 {name=l_RQ3_P lab=vq3}
 C {devices/lab_pin.sym} 2080 510 0 1 {name=l_RQ3_M lab=base_q3}
-T {750 ohm, q3 out of saturation before the reset} 2190 470 0 0 0.2 0.2 {}
+T {300 ohm, q3 base back at vq3 before the next kick} 2190 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 640 0 0 {name=CQ3 model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 610 0 1 {name=l_CQ3_c0 lab=vq3}
 C {devices/lab_pin.sym} 2080 670 0 1 {name=l_CQ3_c1 lab=vss}
@@ -335,94 +335,6 @@ C {devices/capa.sym} 2080 800 0 0 {name=CW4 value=2f m=1}
 C {devices/lab_pin.sym} 2080 770 0 1 {name=l_CW4_p lab=base_q3}
 C {devices/lab_pin.sym} 2080 830 0 1 {name=l_CW4_m lab=vss}
 T {wire load, q3 base} 2190 790 0 0 0.2 0.2 {}
-T {vcc bleed} 2560 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MINP
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 30 0 1 {name=l_MINP_D lab=hold_n}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l_MINP_G lab=hold}
-C {devices/lab_pin.sym} 2620 -30 0 1 {name=l_MINP_S lab=vdd}
-C {devices/lab_pin.sym} 2620 0 0 1 {name=l_MINP_B lab=vdd}
-T {static inverter} 2710 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=MINN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 130 0 1 {name=l_MINN_D lab=hold_n}
-C {devices/lab_pin.sym} 2580 160 0 0 {name=l_MINN_G lab=hold}
-C {devices/lab_pin.sym} 2620 190 0 1 {name=l_MINN_S lab=vss}
-C {devices/lab_pin.sym} 2620 160 0 1 {name=l_MINN_B lab=vss}
-T {static inverter} 2710 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 320 0 0 {name=MBP
-l=0.13u
-w=40u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 350 0 1 {name=l_MBP_D lab=bleed_base}
-C {devices/lab_pin.sym} 2580 320 0 0 {name=l_MBP_G lab=hold_n}
-C {devices/lab_pin.sym} 2620 290 0 1 {name=l_MBP_S lab=vref_q1}
-C {devices/lab_pin.sym} 2620 320 0 1 {name=l_MBP_B lab=vref_q1}
-T {small drop at 90 ua of base current} 2710 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 480 0 0 {name=MBN
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 450 0 1 {name=l_MBN_D lab=bleed_base}
-C {devices/lab_pin.sym} 2580 480 0 0 {name=l_MBN_G lab=hold_n}
-C {devices/lab_pin.sym} 2620 510 0 1 {name=l_MBN_S lab=vss}
-C {devices/lab_pin.sym} 2620 480 0 1 {name=l_MBN_B lab=vss}
-T {keeps the bleed off} 2710 470 0 0 0.2 0.2 {}
-T {no self-heating on the bleed: it idles at zero current, where the thermal node stalls the operating point at ss_cold} 2710 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2600 640 0 0 {name=QBA
-model="npn13G2"
-spiceprefix=X
-Nx=10
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
-}
-C {devices/lab_pin.sym} 2620 610 0 1 {name=l_QBA_C lab=vcc}
-C {devices/lab_pin.sym} 2580 640 0 0 {name=l_QBA_B lab=bleed_base}
-C {devices/lab_pin.sym} 2620 670 0 1 {name=l_QBA_E lab=bleed_emitter}
-C {devices/lab_pin.sym} 2620 640 0 1 {name=l_QBA_S lab=vss}
-T {half of the sink, above 10.4 ma} 2710 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2600 800 0 0 {name=QBB
-model="npn13G2"
-spiceprefix=X
-Nx=10
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
-}
-C {devices/lab_pin.sym} 2620 770 0 1 {name=l_QBB_C lab=vcc}
-C {devices/lab_pin.sym} 2580 800 0 0 {name=l_QBB_B lab=bleed_base}
-C {devices/lab_pin.sym} 2620 830 0 1 {name=l_QBB_E lab=bleed_emitter}
-C {devices/lab_pin.sym} 2620 800 0 1 {name=l_QBB_S lab=vss}
-T {half of the sink, above 10.4 ma} 2710 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2600 960 0 0 {name=RBE
-w=70e-6
-l=0.5e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 2600 930 0 1 {name=l_RBE_P lab=bleed_emitter}
-C {devices/lab_pin.sym} 2600 990 0 1 {name=l_RBE_M lab=vss}
-T {2.9 ohm, holds the sink near 14 to 24 ma} 2710 950 0 0 0.2 0.2 {}
 T {decoupling} 3080 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 0 0 0 {name=CCOIL model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -30 0 1 {name=l_CCOIL_c0 lab=vcc_coil}
@@ -453,11 +365,11 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 3120 450 0 1 {name=l_RDD_P lab=vdd}
-C {devices/lab_pin.sym} 3120 510 0 1 {name=l_RDD_M lab=vdd_deq}
+C {devices/lab_pin.sym} 3120 450 0 1 {name=l_RDD_P lab=vdr}
+C {devices/lab_pin.sym} 3120 510 0 1 {name=l_RDD_M lab=vdr_deq}
 T {10 ohm de-q} 3230 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 640 0 0 {name=CDD model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 610 0 1 {name=l_CDD_c0 lab=vdd_deq}
+C {devices/lab_pin.sym} 3120 610 0 1 {name=l_CDD_c0 lab=vdr_deq}
 C {devices/lab_pin.sym} 3120 670 0 1 {name=l_CDD_c1 lab=vss}
 T {10 pf} 3230 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 800 0 0 {name=CBL model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
@@ -480,3 +392,161 @@ C {sg13g2_pr/cap_cmim.sym} 3120 1120 0 0 {name=CBD model=cap_cmim w=58e-6 l=58e-
 C {devices/lab_pin.sym} 3120 1090 0 1 {name=l_CBD_c0 lab=vbias_deq}
 C {devices/lab_pin.sym} 3120 1150 0 1 {name=l_CBD_c1 lab=vcc}
 T {20 pf to vcc} 3230 1110 0 0 0.2 0.2 {}
+T {one-shot delay} 2560 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MD1P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 30 0 1 0 {name=l_MD1P_D lab=late1}
+C {devices/lab_pin.sym} 2580 0 0 0 0 {name=l_MD1P_G lab=cut}
+C {devices/lab_pin.sym} 2620 -30 0 1 0 {name=l_MD1P_S lab=vdr}
+C {devices/lab_pin.sym} 2620 0 0 1 0 {name=l_MD1P_B lab=vdr}
+T {weak, most of the 100 ps} 2710 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=MD1N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 130 0 1 0 {name=l_MD1N_D lab=late1}
+C {devices/lab_pin.sym} 2580 160 0 0 0 {name=l_MD1N_G lab=cut}
+C {devices/lab_pin.sym} 2620 190 0 1 0 {name=l_MD1N_S lab=vss}
+C {devices/lab_pin.sym} 2620 160 0 1 0 {name=l_MD1N_B lab=vss}
+T {weak, most of the 100 ps} 2710 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 320 0 0 {name=MD2P
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 350 0 1 0 {name=l_MD2P_D lab=late2}
+C {devices/lab_pin.sym} 2580 320 0 0 0 {name=l_MD2P_G lab=late1}
+C {devices/lab_pin.sym} 2620 290 0 1 0 {name=l_MD2P_S lab=vdr}
+C {devices/lab_pin.sym} 2620 320 0 1 0 {name=l_MD2P_B lab=vdr}
+T {buffer} 2710 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 480 0 0 {name=MD2N
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 450 0 1 0 {name=l_MD2N_D lab=late2}
+C {devices/lab_pin.sym} 2580 480 0 0 0 {name=l_MD2N_G lab=late1}
+C {devices/lab_pin.sym} 2620 510 0 1 0 {name=l_MD2N_S lab=vss}
+C {devices/lab_pin.sym} 2620 480 0 1 0 {name=l_MD2N_B lab=vss}
+T {buffer} 2710 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 640 0 0 {name=MD3P
+l=0.13u
+w=12u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 670 0 1 0 {name=l_MD3P_D lab=cut_late}
+C {devices/lab_pin.sym} 2580 640 0 0 0 {name=l_MD3P_G lab=late2}
+C {devices/lab_pin.sym} 2620 610 0 1 0 {name=l_MD3P_S lab=vdr}
+C {devices/lab_pin.sym} 2620 640 0 1 0 {name=l_MD3P_B lab=vdr}
+T {drives the nand and aoi gates, about 90 ff} 2710 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MD3N
+l=0.13u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 770 0 1 0 {name=l_MD3N_D lab=cut_late}
+C {devices/lab_pin.sym} 2580 800 0 0 0 {name=l_MD3N_G lab=late2}
+C {devices/lab_pin.sym} 2620 830 0 1 0 {name=l_MD3N_S lab=vss}
+C {devices/lab_pin.sym} 2620 800 0 1 0 {name=l_MD3N_B lab=vss}
+T {drives the nand and aoi gates, about 90 ff} 2710 790 0 0 0.2 0.2 {}
+T {hold-off of the q1 base} 3600 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 0 0 0 {name=MPN1
+l=0.13u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3660 30 0 1 0 {name=l_MPN1_D lab=ao_mid}
+C {devices/lab_pin.sym} 3620 0 0 0 0 {name=l_MPN1_G lab=cut}
+C {devices/lab_pin.sym} 3660 -30 0 1 0 {name=l_MPN1_S lab=vdr}
+C {devices/lab_pin.sym} 3660 0 0 1 0 {name=l_MPN1_B lab=vdr}
+T {aoi, releases q1 with the kick} 3750 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 160 0 0 {name=MPN1B
+l=0.13u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3660 190 0 1 0 {name=l_MPN1B_D lab=ao_mid}
+C {devices/lab_pin.sym} 3620 160 0 0 0 {name=l_MPN1B_G lab=cut_late}
+C {devices/lab_pin.sym} 3660 130 0 1 0 {name=l_MPN1B_S lab=vdr}
+C {devices/lab_pin.sym} 3660 160 0 1 0 {name=l_MPN1B_B lab=vdr}
+T {aoi, releases q1 with the kick} 3750 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 320 0 0 {name=MPN2
+l=0.13u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3660 350 0 1 0 {name=l_MPN2_D lab=switch_n}
+C {devices/lab_pin.sym} 3620 320 0 0 0 {name=l_MPN2_G lab=hold}
+C {devices/lab_pin.sym} 3660 290 0 1 0 {name=l_MPN2_S lab=ao_mid}
+C {devices/lab_pin.sym} 3660 320 0 1 0 {name=l_MPN2_B lab=vdr}
+T {aoi, hold keeps q1 off} 3750 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 480 0 0 {name=MNN1
+l=0.13u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3660 450 0 1 0 {name=l_MNN1_D lab=switch_n}
+C {devices/lab_pin.sym} 3620 480 0 0 0 {name=l_MNN1_G lab=cut}
+C {devices/lab_pin.sym} 3660 510 0 1 0 {name=l_MNN1_S lab=sw_mid}
+C {devices/lab_pin.sym} 3660 480 0 1 0 {name=l_MNN1_B lab=vss}
+T {aoi, fast: mon must be off before q3 fires} 3750 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 640 0 0 {name=MNN1B
+l=0.13u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3660 610 0 1 0 {name=l_MNN1B_D lab=sw_mid}
+C {devices/lab_pin.sym} 3620 640 0 0 0 {name=l_MNN1B_G lab=cut_late}
+C {devices/lab_pin.sym} 3660 670 0 1 0 {name=l_MNN1B_S lab=vss}
+C {devices/lab_pin.sym} 3660 640 0 1 0 {name=l_MNN1B_B lab=vss}
+T {aoi, series pair, already on at the cut} 3750 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 800 0 0 {name=MNN2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3660 770 0 1 0 {name=l_MNN2_D lab=switch_n}
+C {devices/lab_pin.sym} 3620 800 0 0 0 {name=l_MNN2_G lab=hold}
+C {devices/lab_pin.sym} 3660 830 0 1 0 {name=l_MNN2_S lab=vss}
+C {devices/lab_pin.sym} 3660 800 0 1 0 {name=l_MNN2_B lab=vss}
+T {aoi, static hold} 3750 790 0 0 0.2 0.2 {}
