@@ -37,14 +37,6 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l_Q1B_B lab=base_q1}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l_Q1B_E lab=tail}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l_Q1B_S lab=vss}
 T {half of q1, nx 16 for less vout and base load} 110 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 320 0 0 {name=CW1 value=5f m=1}
-C {devices/lab_pin.sym} 0 290 0 1 {name=l_CW1_p lab=vout}
-C {devices/lab_pin.sym} 0 350 0 1 {name=l_CW1_m lab=vss}
-T {wire load, vout strap} 110 310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 480 0 0 {name=CW2 value=5f m=1}
-C {devices/lab_pin.sym} 0 450 0 1 {name=l_CW2_p lab=base_q1}
-C {devices/lab_pin.sym} 0 510 0 1 {name=l_CW2_m lab=vss}
-T {wire load, q1 base} 110 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 640 0 0 {name=Q1DA
 model="npn13G2"
 spiceprefix=X
@@ -112,10 +104,6 @@ C {devices/lab_pin.sym} 500 160 0 0 {name=l_Q2B_B lab=vbias}
 C {devices/lab_pin.sym} 540 190 0 1 {name=l_Q2B_E lab=vout}
 C {devices/lab_pin.sym} 540 160 0 1 {name=l_Q2B_S lab=vss}
 T {half of q2, nx 8 for low vout load} 630 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 320 0 0 {name=CW3 value=10f m=1}
-C {devices/lab_pin.sym} 520 290 0 1 {name=l_CW3_p lab=vbias}
-C {devices/lab_pin.sym} 520 350 0 1 {name=l_CW3_m lab=vss}
-T {wire load, vbias} 630 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPA
 l=0.13u
 w=20u
@@ -195,10 +183,6 @@ C {devices/lab_pin.sym} 1020 800 0 0 {name=l_MNB_G lab=on}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l_MNB_S lab=vss}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l_MNB_B lab=vss}
 T {kick reset, not critical} 1150 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 960 0 0 {name=CW5 value=3f m=1}
-C {devices/lab_pin.sym} 1040 930 0 1 {name=l_CW5_p lab=kick}
-C {devices/lab_pin.sym} 1040 990 0 1 {name=l_CW5_m lab=vss}
-T {wire load, kick node} 1150 950 0 0 0.2 0.2 {}
 T {switch pair on the q1 base} 1520 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 640 0 0 {name=MPC
 l=0.13u
@@ -331,10 +315,6 @@ C {sg13g2_pr/cap_cmim.sym} 2080 640 0 0 {name=CQ3 model=cap_cmim w=58e-6 l=58e-6
 C {devices/lab_pin.sym} 2080 610 0 1 {name=l_CQ3_c0 lab=vq3}
 C {devices/lab_pin.sym} 2080 670 0 1 {name=l_CQ3_c1 lab=vss}
 T {10 pf, absorbs the kick charge} 2190 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2080 800 0 0 {name=CW4 value=2f m=1}
-C {devices/lab_pin.sym} 2080 770 0 1 {name=l_CW4_p lab=base_q3}
-C {devices/lab_pin.sym} 2080 830 0 1 {name=l_CW4_m lab=vss}
-T {wire load, q3 base} 2190 790 0 0 0.2 0.2 {}
 T {decoupling} 3080 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 0 0 0 {name=CCOIL model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -30 0 1 {name=l_CCOIL_c0 lab=vcc_coil}
