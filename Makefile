@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x
 
-.PHONY: all setup netlists benches main test signoff delay-slope clean
+.PHONY: all setup netlists benches layout main test signoff delay-slope clean
 
 all: netlists benches
 
@@ -26,6 +26,19 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(@D)) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* in the netlist"; rm -f $@; exit 1; }
+
+# the drawn core: batch Magic runs layout/nlqsi_core.tcl, which writes build/layout/nlqsi_core.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(shell command -v python3)
+export PYTHON_EXE
+
+layout: $(BUILD)/layout/nlqsi_core.gds
+
+$(BUILD)/layout/nlqsi_core.gds: layout/nlqsi_core.tcl
+	@mkdir -p $(@D)
+	NLQSI_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 \
+	    || { tail -20 $(@D)/magic.log; exit 1; }
+	@grep -q '^wrote ' $(@D)/magic.log || { tail -20 $(@D)/magic.log; echo "$@: Magic did not finish"; exit 1; }
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
