@@ -75,6 +75,10 @@ set field {
     CDD   {4 6 2 1}
 }
 
+# space between npn13G2 boxes, and the half length of the vout bus about the middle of Q1
+set npn_gap 0.0
+set bus_half 6.0
+
 # group origins
 set origin {
     hot    {200 330}
@@ -258,9 +262,12 @@ proc mos {kind W L ng cx cy side {pad 1}} {
     set sy2 [expr {$cy - $side * ($yb + 0.93)}]
     set i 0
     foreach x $xs {
-        rect via1 [expr {$x - 0.13}] [expr {$cy - $ys + 0.05}] [expr {$x + 0.13}] [expr {$cy + $ys - 0.05}]
-        if {$i % 2 == 0} { set to $dy2 } else { set to $sy2 }
-        set from [expr {$cy - $side * ($i % 2 == 0 ? $ys : -$ys)}]
+        set sgn [expr {$i % 2 == 0 ? $side : -$side}]
+        set to [expr {$i % 2 == 0 ? $dy2 : $sy2}]
+        set end [expr {$cy + $sgn * ($ys - 0.05)}]
+        set from [expr {$end - $sgn * min(2.0 * $ys - 0.1, 0.8)}]
+        rect via1 [expr {$x - 0.13}] [expr {min($from, $end)}] [expr {$x + 0.13}] [expr {max($from, $end)}]
+        set from [expr {$from - $sgn * 0.06}]
         rect m2 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
         incr i
     }
@@ -366,7 +373,7 @@ proc mid {b} {
 # under CCOIL, Q1's onto the vout bus. Q2 stands turned above the vout bus with its emitters
 # dropping straight onto it. The tail runs over all four emitter bands on Metal3 to Metal5.
 proc group_hot {x y} {
-    set gap 1.0
+    set gap $::npn_gap
     set ox $x
     foreach name {Q1DA Q1DB Q1A Q1B} {
         set q($name) [npn [sz $name] $ox $y]
@@ -378,12 +385,26 @@ proc group_hot {x y} {
     foreach {net pair} {vcc_coil {Q1DA Q1DB} vout {Q1A Q1B}} {
         foreach name $pair {
             lassign [dict get $q($name) c] x1 y1 x2 y2
-            rect m1 $x1 $y1 $x2 [expr {$y + 2.2}]
-            rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y + 2.14}]
         }
+        # the vout bus covers the inner part of the pair only, its collector strips carry the rest
         set x1 [lindex [dict get $q([lindex $pair 0]) c] 0]
         set x2 [lindex [dict get $q([lindex $pair 1]) c] 2]
-        set bus($net) [list $x1 [expr {$y + 1.02}] $x2 [expr {$y + 2.2}]]
+        set xm [expr {([lindex [dict get $q([lindex $pair 0]) c] 2] + [lindex [dict get $q([lindex $pair 1]) c] 0]) / 2.0}]
+        if {$net eq "vout"} {
+            set x1 [expr {max($x1, $xm - $::bus_half)}]
+            set x2 [expr {min($x2, $xm + $::bus_half)}]
+        }
+        set bus($net) [list $x1 [expr {$y + 2.2}] $x2 [expr {$y + 2.7}]]
+        foreach name $pair {
+            lassign [dict get $q($name) c] cx1 cy1 cx2 cy2
+            set nx [sz $name]
+            for {set i 0} {$i <= $nx} {incr i} {
+                set xp [expr {$cx1 + 0.3 + $i * ($cx2 - $cx1 - 0.6) / $nx}]
+                if {$xp < $x1 + 0.3 || $xp > $x2 - 0.3} continue
+                rect m1 [expr {$xp - 0.3}] $cy1 [expr {$xp + 0.3}] [expr {$y + 2.7}]
+                rect via1 [expr {$xp - 0.2}] [expr {$y + 2.26}] [expr {$xp + 0.2}] [expr {$y + 2.64}]
+            }
+        }
         rect m2 {*}$bus($net)
         lappend pins {*}[pin $net 2 $bus($net)]
     }
@@ -398,7 +419,7 @@ proc group_hot {x y} {
     foreach name $names {
         set q($name) [npn [sz $name] $ox $oy left]
         lassign [dict get $q($name) e] x1 y1 x2 y2
-        rect m2 $x1 [expr {$y + 1.5}] $x2 $y1
+        rect m2 $x1 [expr {$y + 2.4}] $x2 $y1
         set ox [expr {$ox + 7.11 + $gap}]
     }
     # Q2 collectors and bases joined over their top ends
@@ -426,12 +447,15 @@ proc group_hot {x y} {
     # tail over the four emitter bands
     set tl [lindex [dict get $q(Q1DA) e] 0]
     set tr [lindex [dict get $q(Q1B) e] 2]
-    foreach name {Q1DA Q1DB Q1A Q1B} {
+    # Metal5 stays over Q1d, away from the vout bus
+    foreach name {Q1DA Q1DB Q1A Q1B} top {5 5 4 4} {
         lassign [dict get $q($name) e] x1 y1 x2 y2
-        stack 2 5 [expr {$x1 + 0.1}] [expr {$y - 0.6}] [expr {$x2 - 0.1}] [expr {$y + 0.6}]
+        stack 2 $top [expr {$x1 + 0.1}] [expr {$y - 0.54}] [expr {$x2 - 0.1}] [expr {$y + 0.54}]
     }
-    foreach m {m3 m4 m5} { rect $m $tl [expr {$y - 0.72}] $tr [expr {$y + 0.72}] }
-    lappend pins {*}[pin tail 5 [list $tl [expr {$y - 0.72}] $tr [expr {$y + 0.72}]]]
+    foreach m {m3 m4} { rect $m $tl [expr {$y - 0.6}] $tr [expr {$y + 0.6}] }
+    set t5 [list $tl [expr {$y - 0.72}] [lindex [dict get $q(Q1DB) e] 2] [expr {$y + 0.72}]]
+    rect m5 {*}$t5
+    lappend pins {*}[pin tail 5 $t5]
 
     # bases: vmid under Q1d on Metal2, base_q1 left on Q1's strips for the Q3 group
     lassign [dict get $q(Q1DA) b] x1 y1
@@ -459,7 +483,7 @@ proc group_hot {x y} {
 # emitter, the straps joined by a Metal2 bar; emitters on Metal3 and Metal4 to vss; bases joined
 # under the devices on Metal2 for CKICK
 proc group_q3 {x y q1pins} {
-    set gap 1.0
+    set gap $::npn_gap
     set q3a [npn [sz Q3A] $x $y]
     set ox [expr {[lindex [dict get $q3a box] 2] + $gap + 3.35}]
     set q3b [npn [sz Q3B] $ox $y]
@@ -470,16 +494,16 @@ proc group_q3 {x y q1pins} {
     foreach q [list $q3a $q3b] {
         set nx [sz [lindex {Q3A Q3B} $k]]
         set ox [lindex [dict get $q e] 0]
-        for {set i 0} {$i < $nx} {incr i} {
+        for {set i 0} {$i < $nx} {incr i 2} {
             set xe [expr {$ox + 0.925 + $i * 1.85}]
-            rect m1 [expr {$xe - 0.4}] [expr {$y + 1.02}] [expr {$xe + 0.4}] [expr {$ytop + 0.1}]
-            rect via1 [expr {$xe - 0.3}] [expr {$ybar - 0.3}] [expr {$xe + 0.3}] [expr {$ybar + 0.3}]
+            rect m1 [expr {$xe - 0.3}] [expr {$y + 1.02}] [expr {$xe + 0.3}] [expr {$ytop + 0.1}]
+            rect via1 [expr {$xe - 0.2}] [expr {$ybar - 0.2}] [expr {$xe + 0.2}] [expr {$ybar + 0.2}]
         }
         incr k
     }
     set left [lindex [dict get $q3a c] 0]
     set right [lindex [dict get $q3b c] 2]
-    set bar [list $left [expr {$ybar - 0.4}] [expr {$right + 2.0}] [expr {$ybar + 0.4}]]
+    set bar [list $left [expr {$ybar - 0.3}] [expr {$right + 2.0}] [expr {$ybar + 0.3}]]
     rect m2 {*}$bar
     lappend pins {*}[pin base_q1 2 $bar]
 
@@ -875,7 +899,7 @@ proc build {} {
     set ph [group_hot $hx $hy]
     set q1a [pinbox $ph base_q1 0]
     set q3x [expr {[lindex $q1a 0] + 0.975}]
-    set q3y [expr {$hy - 3.33 - 1.0 - 3.78}]
+    set q3y [expr {$hy - 3.33 - $::npn_gap - 3.78}]
     set p3 [group_q3 $q3x $q3y $ph]
     set ps [group_sink {*}[org sink]]
     set sw [group_switch [lindex [org switch] 0] [lindex [mid [pinbox $p3 base_q1]] 1]]
@@ -897,7 +921,7 @@ proc build {} {
     # CCOIL over Q1d, its top plate down to the vcc_coil bus
     lassign [pinbox $ph vcc_coil] x1 y1 x2 y2
     set a [sz CCOIL]
-    set cc [cmim $a [expr {$x1 + $a / 2.0 - 6.0}] [expr {$y2 + 8.0 + $a / 2.0}]]
+    set cc [cmim $a [expr {[lindex [pinbox $ph box] 0] + $a / 2.0 - 3.5}] [expr {$y2 + 8.0 + $a / 2.0}]]
     set xc [expr {($x1 + $x2) / 2.0}]
     stack 2 6 [expr {$xc - 6.0}] [expr {$y1 + 0.06}] [expr {$xc + 6.0}] [expr {$y2 - 0.06}]
     lassign [dict get $cc top] cx1 cy1 cx2 cy2
