@@ -11,6 +11,9 @@ vvddh vddh_ext 0 dc {vddh}
 
 .control
 save v(out)
+* an operating point of its own first: the transient's own one fails at ss_cold, where the first
+* newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
+op
 tran 5p 10n
 meas tran idle_peak_v max v(out) from=0.5n
 let idle_peak_mv = idle_peak_v*1e3

@@ -16,6 +16,9 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src) v(vcc_ext) v(vdd_ext) v(vddh_ext) i(vvcc) i(vvdd) i(vvddh)
 * two warm-up periods, three measured, and the lobe that ends the last one's ringing
+* an operating point of its own first: the transient's own one fails at ss_cold, where the first
+* newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
+op
 tran 1p 6.6n
 
 * power over the three measured periods

@@ -18,6 +18,9 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src)
 * two warm-up periods, ten measured, and the lobe that ends the last one's ringing
+* an operating point of its own first: the transient's own one fails at ss_cold, where the first
+* newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
+op
 tran 1p 13.6n
 wrdata ripple.txt v(out) v(trig_src)
 .endc

@@ -19,11 +19,15 @@ save v(out) v(trig_src)
 * two warm-up periods and three measured for each select
 alterparam sel=0
 reset
+* an operating point of its own first: the transient's own one fails at ss_cold, where the first
+* newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
+op
 tran 1p 5.6n
 wrdata select0.txt v(out) v(trig_src)
 
 alterparam sel=3
 reset
+op
 tran 1p 5.6n
 wrdata select3.txt v(out) v(trig_src)
 .endc

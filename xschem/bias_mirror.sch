@@ -132,7 +132,7 @@ T {q3 idles at 1.6 times its current} 1150 470 0 0 0.2 0.2 {}
 T {q1 and q1d base levels} 1000 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RHI
 w=4e-6
-l=1.7e-6
+l=2.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -141,7 +141,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1040 -30 0 1 0 {name=l_RHI_P lab=vhi}
 C {devices/lab_pin.sym} 1040 30 0 1 0 {name=l_RHI_M lab=vmid}
-T {about 120 ohm, vhi 240 mv above vmid: q1 keeps 98 % of the tail at 85 c} 1150 -10 0 0 0.2 0.2 {}
+T {about 150 ohm, vhi 300 mv above vmid: q1 keeps 99 % of the tail with its base not yet settled} 1150 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 160 0 0 {name=QMID
 model="npn13G2"
 spiceprefix=X
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 1060 160 0 1 0 {name=l_QMID_S lab=vss}
 T {density near q1d, so vmid tracks its vbe} 1150 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=RMID
 w=8e-6
-l=2.4e-6
+l=3.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -163,4 +163,4 @@ m=1
 }
 C {devices/lab_pin.sym} 1040 290 0 1 0 {name=l_RMID_P lab=mid_emitter}
 C {devices/lab_pin.sym} 1040 350 0 1 0 {name=l_RMID_M lab=vss}
-T {about 85 ohm, puts the tail near 0.17 v while q1d conducts} 1150 310 0 0 0.2 0.2 {}
+T {about 125 ohm, keeps the tail sink saturated while q1d conducts} 1150 310 0 0 0.2 0.2 {}

@@ -125,14 +125,14 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 30 0 1 0 {name=l_MPA_D lab=on}
-C {devices/lab_pin.sym} 1020 0 0 0 0 {name=l_MPA_G lab=cut}
+C {devices/lab_pin.sym} 1020 0 0 0 0 {name=l_MPA_G lab=cut_buf}
 C {devices/lab_pin.sym} 1060 -30 0 1 0 {name=l_MPA_S lab=vdr}
 C {devices/lab_pin.sym} 1060 0 0 1 0 {name=l_MPA_B lab=vdr}
 T {nand, ends the kick when cut_late falls} 1150 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=MPA2
 l=0.13u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -141,24 +141,24 @@ C {devices/lab_pin.sym} 1060 190 0 1 0 {name=l_MPA2_D lab=on}
 C {devices/lab_pin.sym} 1020 160 0 0 0 {name=l_MPA2_G lab=cut_late}
 C {devices/lab_pin.sym} 1060 130 0 1 0 {name=l_MPA2_S lab=vdr}
 C {devices/lab_pin.sym} 1060 160 0 1 0 {name=l_MPA2_B lab=vdr}
-T {nand, ends the kick when cut_late falls} 1150 150 0 0 0.2 0.2 {}
+T {nand, wide: ends the kick promptly at ss} 1150 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=MNA
 l=0.13u
-w=32u
-ng=4
+w=48u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 290 0 1 0 {name=l_MNA_D lab=on}
-C {devices/lab_pin.sym} 1020 320 0 0 0 {name=l_MNA_G lab=cut}
+C {devices/lab_pin.sym} 1020 320 0 0 0 {name=l_MNA_G lab=cut_buf}
 C {devices/lab_pin.sym} 1060 350 0 1 0 {name=l_MNA_S lab=on_mid}
 C {devices/lab_pin.sym} 1060 320 0 1 0 {name=l_MNA_B lab=vss}
-T {fast fall of on, the cut edge} 1150 310 0 0 0.2 0.2 {}
+T {fast fall of on, the cut edge, wide in series} 1150 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MNA2
 l=0.13u
-w=32u
-ng=4
+w=96u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1060 450 0 1 0 {name=l_MNA2_D lab=on_mid}
 C {devices/lab_pin.sym} 1020 480 0 0 0 {name=l_MNA2_G lab=cut_late}
 C {devices/lab_pin.sym} 1060 510 0 1 0 {name=l_MNA2_S lab=vss}
 C {devices/lab_pin.sym} 1060 480 0 1 0 {name=l_MNA2_B lab=vss}
-T {series pair, already on at the cut} 1150 470 0 0 0.2 0.2 {}
+T {series pair, already on at the cut, twice as wide} 1150 470 0 0 0.2 0.2 {}
 T {last driver, kick path} 1000 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPB
 l=0.13u
@@ -184,8 +184,8 @@ C {devices/lab_pin.sym} 1060 640 0 1 {name=l_MPB_B lab=vdr}
 T {sharp kick edge into ckick} 1150 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MNB
 l=0.13u
-w=6u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 1060 770 0 1 {name=l_MNB_D lab=kick}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l_MNB_G lab=on}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l_MNB_S lab=vss}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l_MNB_B lab=vss}
-T {kick reset, not critical} 1150 790 0 0 0.2 0.2 {}
+T {ends the kick, the negative edge turns q3 off} 1150 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 960 0 0 {name=CW5 value=3f m=1}
 C {devices/lab_pin.sym} 1040 930 0 1 {name=l_CW5_p lab=kick}
 C {devices/lab_pin.sym} 1040 990 0 1 {name=l_CW5_m lab=vss}
@@ -258,8 +258,8 @@ C {devices/lab_pin.sym} 1560 1310 0 1 {name=l_CON_c1 lab=base_q1}
 T {300 ff, most of the q1 turn-on charge, so vhi carries little of it} 1670 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1440 0 0 {name=MON
 l=0.4u
-w=100u
-ng=10
+w=60u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 1580 1470 0 1 {name=l_MON_D lab=base_q1}
 C {devices/lab_pin.sym} 1540 1440 0 0 {name=l_MON_G lab=off}
 C {devices/lab_pin.sym} 1580 1410 0 1 {name=l_MON_S lab=vhi}
 C {devices/lab_pin.sym} 1580 1440 0 1 {name=l_MON_B lab=vhi}
-T {thick oxide for vhi up to 1.4 v, 100 ohm against the base and q3 idle current} 1670 1430 0 0 0.2 0.2 {}
+T {thick oxide for vhi up to 1.45 v, about 170 ohm: q1 turns on over about 100 ps} 1670 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1600 0 0 {name=MOFF
 l=0.45u
 w=4u
@@ -395,30 +395,30 @@ T {20 pf to vcc} 3230 1110 0 0 0.2 0.2 {}
 T {one-shot delay} 2560 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MD1P
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 30 0 1 0 {name=l_MD1P_D lab=late1}
-C {devices/lab_pin.sym} 2580 0 0 0 0 {name=l_MD1P_G lab=cut}
+C {devices/lab_pin.sym} 2580 0 0 0 0 {name=l_MD1P_G lab=cut_buf}
 C {devices/lab_pin.sym} 2620 -30 0 1 0 {name=l_MD1P_S lab=vdr}
 C {devices/lab_pin.sym} 2620 0 0 1 0 {name=l_MD1P_B lab=vdr}
-T {weak, most of the 100 ps} 2710 -10 0 0 0.2 0.2 {}
+T {sets most of the 80 ps one-shot} 2710 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=MD1N
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 130 0 1 0 {name=l_MD1N_D lab=late1}
-C {devices/lab_pin.sym} 2580 160 0 0 0 {name=l_MD1N_G lab=cut}
+C {devices/lab_pin.sym} 2580 160 0 0 0 {name=l_MD1N_G lab=cut_buf}
 C {devices/lab_pin.sym} 2620 190 0 1 0 {name=l_MD1N_S lab=vss}
 C {devices/lab_pin.sym} 2620 160 0 1 0 {name=l_MD1N_B lab=vss}
-T {weak, most of the 100 ps} 2710 150 0 0 0.2 0.2 {}
+T {sets most of the 80 ps one-shot} 2710 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 320 0 0 {name=MD2P
 l=0.13u
 w=3u
@@ -481,14 +481,14 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3660 30 0 1 0 {name=l_MPN1_D lab=ao_mid}
-C {devices/lab_pin.sym} 3620 0 0 0 0 {name=l_MPN1_G lab=cut}
+C {devices/lab_pin.sym} 3620 0 0 0 0 {name=l_MPN1_G lab=cut_buf}
 C {devices/lab_pin.sym} 3660 -30 0 1 0 {name=l_MPN1_S lab=vdr}
 C {devices/lab_pin.sym} 3660 0 0 1 0 {name=l_MPN1_B lab=vdr}
 T {aoi, releases q1 with the kick} 3750 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 160 0 0 {name=MPN1B
 l=0.13u
-w=6u
-ng=1
+w=24u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -497,11 +497,11 @@ C {devices/lab_pin.sym} 3660 190 0 1 0 {name=l_MPN1B_D lab=ao_mid}
 C {devices/lab_pin.sym} 3620 160 0 0 0 {name=l_MPN1B_G lab=cut_late}
 C {devices/lab_pin.sym} 3660 130 0 1 0 {name=l_MPN1B_S lab=vdr}
 C {devices/lab_pin.sym} 3660 160 0 1 0 {name=l_MPN1B_B lab=vdr}
-T {aoi, releases q1 with the kick} 3750 150 0 0 0.2 0.2 {}
+T {aoi, wide: releases q1 promptly at ss} 3750 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 320 0 0 {name=MPN2
 l=0.13u
-w=6u
-ng=1
+w=24u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -510,24 +510,24 @@ C {devices/lab_pin.sym} 3660 350 0 1 0 {name=l_MPN2_D lab=switch_n}
 C {devices/lab_pin.sym} 3620 320 0 0 0 {name=l_MPN2_G lab=hold}
 C {devices/lab_pin.sym} 3660 290 0 1 0 {name=l_MPN2_S lab=ao_mid}
 C {devices/lab_pin.sym} 3660 320 0 1 0 {name=l_MPN2_B lab=vdr}
-T {aoi, hold keeps q1 off} 3750 310 0 0 0.2 0.2 {}
+T {aoi, hold keeps q1 off, wide in series} 3750 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3640 480 0 0 {name=MNN1
 l=0.13u
-w=20u
+w=16u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3660 450 0 1 0 {name=l_MNN1_D lab=switch_n}
-C {devices/lab_pin.sym} 3620 480 0 0 0 {name=l_MNN1_G lab=cut}
+C {devices/lab_pin.sym} 3620 480 0 0 0 {name=l_MNN1_G lab=cut_buf}
 C {devices/lab_pin.sym} 3660 510 0 1 0 {name=l_MNN1_S lab=sw_mid}
 C {devices/lab_pin.sym} 3660 480 0 1 0 {name=l_MNN1_B lab=vss}
-T {aoi, fast: mon must be off before q3 fires} 3750 470 0 0 0.2 0.2 {}
+T {aoi, mon off about as soon as q3 fires} 3750 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3640 640 0 0 {name=MNN1B
 l=0.13u
-w=20u
-ng=2
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -550,3 +550,56 @@ C {devices/lab_pin.sym} 3620 800 0 0 0 {name=l_MNN2_G lab=hold}
 C {devices/lab_pin.sym} 3660 830 0 1 0 {name=l_MNN2_S lab=vss}
 C {devices/lab_pin.sym} 3660 800 0 1 0 {name=l_MNN2_B lab=vss}
 T {aoi, static hold} 3750 790 0 0 0.2 0.2 {}
+T {input buffer} 4160 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=MBI1P
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 30 0 1 0 {name=l_MBI1P_D lab=cut_inv}
+C {devices/lab_pin.sym} 4180 0 0 0 0 {name=l_MBI1P_G lab=cut}
+C {devices/lab_pin.sym} 4220 -30 0 1 0 {name=l_MBI1P_S lab=vdr}
+C {devices/lab_pin.sym} 4220 0 0 1 0 {name=l_MBI1P_B lab=vdr}
+T {small load on the receiver} 4310 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 0 {name=MBI1N
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 130 0 1 0 {name=l_MBI1N_D lab=cut_inv}
+C {devices/lab_pin.sym} 4180 160 0 0 0 {name=l_MBI1N_G lab=cut}
+C {devices/lab_pin.sym} 4220 190 0 1 0 {name=l_MBI1N_S lab=vss}
+C {devices/lab_pin.sym} 4220 160 0 1 0 {name=l_MBI1N_B lab=vss}
+T {small load on the receiver} 4310 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 320 0 0 {name=MBI2P
+l=0.13u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 350 0 1 0 {name=l_MBI2P_D lab=cut_buf}
+C {devices/lab_pin.sym} 4180 320 0 0 0 {name=l_MBI2P_G lab=cut_inv}
+C {devices/lab_pin.sym} 4220 290 0 1 0 {name=l_MBI2P_S lab=vdr}
+C {devices/lab_pin.sym} 4220 320 0 1 0 {name=l_MBI2P_B lab=vdr}
+T {drives the nand, aoi and delay, about 150 ff} 4310 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 480 0 0 {name=MBI2N
+l=0.13u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 450 0 1 0 {name=l_MBI2N_D lab=cut_buf}
+C {devices/lab_pin.sym} 4180 480 0 0 0 {name=l_MBI2N_G lab=cut_inv}
+C {devices/lab_pin.sym} 4220 510 0 1 0 {name=l_MBI2N_S lab=vss}
+C {devices/lab_pin.sym} 4220 480 0 1 0 {name=l_MBI2N_B lab=vss}
+T {drives the nand, aoi and delay, about 150 ff} 4310 470 0 0 0.2 0.2 {}
