@@ -16,6 +16,8 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src)
 * two warm-up periods, three measured, and the lobe that ends the last one's ringing
+* an operating point of its own first, as in pulse.spice: the transient's own one fails at ss_cold
+op
 tran 1p 6.6n
 wrdata pulse.txt v(out) v(trig_src)
 .endc

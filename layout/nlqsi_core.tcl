@@ -11,29 +11,33 @@ set size {
     MT    {sg13_lv_nmos 100 2 10 72}
     MTD   {sg13_lv_nmos 50 2 5}
     MPA   {sg13_lv_pmos 20 0.13 2}
-    MPA2  {sg13_lv_pmos 20 0.13 2}
-    MNA   {sg13_lv_nmos 32 0.13 4}
-    MNA2  {sg13_lv_nmos 32 0.13 4}
+    MPA2  {sg13_lv_pmos 40 0.13 4}
+    MNA   {sg13_lv_nmos 48 0.13 6}
+    MNA2  {sg13_lv_nmos 96 0.13 12}
     MPB   {sg13_lv_pmos 72 0.13 9}
-    MNB   {sg13_lv_nmos 6 0.13 1}
+    MNB   {sg13_lv_nmos 12 0.13 2}
     MPC   {sg13_lv_pmos 48 0.13 4}
     MNC   {sg13_lv_nmos 12 0.13 2}
     MPE   {sg13_lv_pmos 6 0.13 1}
     MNE   {sg13_lv_nmos 8 0.13 1}
-    MON   {sg13_hv_pmos 100 0.4 10}
+    MON   {sg13_hv_pmos 60 0.4 6}
     MOFF  {sg13_hv_nmos 4 0.45 1}
-    MD1P  {sg13_lv_pmos 1 0.13 1}
-    MD1N  {sg13_lv_nmos 0.5 0.13 1}
+    MD1P  {sg13_lv_pmos 2 0.13 1}
+    MD1N  {sg13_lv_nmos 1 0.13 1}
     MD2P  {sg13_lv_pmos 3 0.13 1}
     MD2N  {sg13_lv_nmos 1.5 0.13 1}
     MD3P  {sg13_lv_pmos 12 0.13 2}
     MD3N  {sg13_lv_nmos 6 0.13 1}
     MPN1  {sg13_lv_pmos 6 0.13 1}
-    MPN1B {sg13_lv_pmos 6 0.13 1}
-    MPN2  {sg13_lv_pmos 6 0.13 1}
-    MNN1  {sg13_lv_nmos 20 0.13 2}
-    MNN1B {sg13_lv_nmos 20 0.13 2}
+    MPN1B {sg13_lv_pmos 24 0.13 2}
+    MPN2  {sg13_lv_pmos 24 0.13 2}
+    MNN1  {sg13_lv_nmos 16 0.13 2}
+    MNN1B {sg13_lv_nmos 32 0.13 4}
     MNN2  {sg13_lv_nmos 1 0.13 1}
+    MBI1P {sg13_lv_pmos 8 0.13 1}
+    MBI1N {sg13_lv_nmos 4 0.13 1}
+    MBI2P {sg13_lv_pmos 40 0.13 4}
+    MBI2N {sg13_lv_nmos 20 0.13 2}
     RQ3   {rppd 0.5 0.58 1}
     RBANK {rppd 50 0.5 8}
     RDD   {rppd 20 0.5 1}
@@ -52,12 +56,14 @@ set size {
 
 # the last driver from left to right, one column each: {pmos nmos gate pdrain psource ndrain nsource}
 set driver {
-    {MD1P  MD1N  cut      late1    vdr    late1    vss}
+    {MBI1P MBI1N cut      cut_inv  vdr    cut_inv  vss}
+    {MBI2P MBI2N cut_inv  cut_buf  vdr    cut_buf  vss}
+    {MD1P  MD1N  cut_buf  late1    vdr    late1    vss}
     {MD2P  MD2N  late1    late2    vdr    late2    vss}
     {MD3P  MD3N  late2    cut_late vdr    cut_late vss}
-    {MPA   MNA   cut      on       vdr    on       on_mid}
+    {MPA   MNA   cut_buf  on       vdr    on       on_mid}
     {MPA2  MNA2  cut_late on       vdr    on_mid   vss}
-    {MPN1  MNN1  cut      ao_mid   vdr    switch_n sw_mid}
+    {MPN1  MNN1  cut_buf  ao_mid   vdr    switch_n sw_mid}
     {MPN1B MNN1B cut_late ao_mid   vdr    sw_mid   vss}
     {MPN2  MNN2  hold     switch_n ao_mid switch_n vss}
     {MPC   MNC   switch_n off      vdr    off      vss}
