@@ -415,39 +415,35 @@ proc group_hot {x y} {
         lappend pins {*}[pin $net 2 $bus($net)]
     }
 
-    # Q2 turned left, centred over Q1, emitter bands down onto the vout bus
-    set q1left [lindex [dict get $q(Q1A) box] 0]
-    set q1right [lindex [dict get $q(Q1B) box] 2]
+    # Q2 over the middle of Q1, each emitter band dropping onto the vout bus at its inner end
     set names {Q2A Q2B}
-    set span [expr {[llength $names] * 7.11 + ([llength $names] - 1) * $gap}]
-    set ox [expr {($q1left + $q1right - $span) / 2.0 + 3.78}]
-    set oy [expr {$y + 3.78 + $gap + 3.35}]
+    set span 0.0
+    foreach name $names { set span [expr {$span + ([sz $name] - 1) * 1.85 + 6.7 + $gap}] }
+    set xm [expr {([lindex [dict get $q(Q1A) box] 2] + [lindex [dict get $q(Q1B) box] 0]) / 2.0}]
+    set ox [expr {$xm - ($span - $gap) / 2.0 + 3.35}]
+    set oy [expr {$y + 3.78 + $gap + 3.33}]
     foreach name $names {
-        set q($name) [npn [sz $name] $ox $oy left]
+        set q($name) [npn [sz $name] $ox $oy]
+        set ox [expr {[lindex [dict get $q($name) box] 2] + $gap + 3.35}]
+    }
+    foreach name $names {
         lassign [dict get $q($name) e] x1 y1 x2 y2
-        rect m2 $x1 [expr {$y + 2.4}] $x2 $y1
-        set ox [expr {$ox + 7.11 + $gap}]
+        if {($x1 + $x2) / 2.0 < $xm} { set xa [expr {$x2 - 1.2}] } else { set xa $x1 }
+        rect m2 $xa [expr {$y + 2.4}] [expr {$xa + 1.2}] [expr {$y1 + 0.4}]
     }
-    # Q2 collectors and bases joined over their top ends
-    set top 0
+    # Q2 collectors and bases joined at the outer ends, and over the pair on Metal1 and Metal2
+    set top [expr {$oy + 4.3}]
+    set ends {}
     foreach name $names {
-        foreach t {c b} {
-            lassign [dict get $q($name) $t] x1 y1 x2 y2
-            set top [expr {max($top, $y2)}]
-        }
+        lassign [dict get $q($name) b] x1 y1 x2 y2
+        if {($x1 + $x2) / 2.0 < $xm} { set xa [expr {$x1 - 0.6}] } else { set xa [expr {$x2 - 0.15}] }
+        rect m1 $xa $y1 [expr {$xa + 0.75}] [expr {$top + 0.8}]
+        lappend ends $xa [expr {$xa + 0.75}]
     }
-    set vb [list 0 [expr {$top + 0.4}] 0 [expr {$top + 1.2}]]
-    lset vb 0 [lindex [dict get $q([lindex $names 0]) c] 0]
-    lset vb 2 [lindex [dict get $q([lindex $names end]) b] 2]
-    foreach name $names {
-        foreach t {c b} {
-            lassign [dict get $q($name) $t] x1 y1 x2 y2
-            rect m1 $x1 [expr {$y2 - 0.5}] $x2 [lindex $vb 3]
-        }
-    }
+    set vb [list [lindex $ends 0] $top [lindex $ends end] [expr {$top + 0.8}]]
     rect m1 {*}$vb
     rect m2 {*}$vb
-    rect via1 [expr {[lindex $vb 0] + 0.1}] [expr {[lindex $vb 1] + 0.1}] [expr {[lindex $vb 2] - 0.1}] [expr {[lindex $vb 3] - 0.1}]
+    rect via1 [expr {[lindex $vb 0] + 0.1}] [expr {$top + 0.1}] [expr {[lindex $vb 2] - 0.1}] [expr {$top + 0.7}]
     lappend pins {*}[pin vbias 2 $vb]
 
     # tail over the four emitter bands
@@ -481,7 +477,7 @@ proc group_hot {x y} {
     rect via1 [expr {$x1 + 0.1}] [expr {$y - 2.34}] [expr {$x2 - 0.1}] [expr {$y - 1.96}]
     lappend pins {*}[pin vmid 2 $vm]
     foreach name {Q1A Q1B} { lappend pins {*}[pin base_q1 1 [dict get $q($name) b]] }
-    lappend pins {*}[pin box 0 [list [lindex [dict get $q(Q1DA) box] 0] [expr {$y - 3.33}] $q1right $top]]
+    lappend pins {*}[pin box 0 [list [lindex [dict get $q(Q1DA) box] 0] [expr {$y - 3.33}] [lindex [dict get $q(Q1B) box] 2] $top]]
     return $pins
 }
 
@@ -1006,11 +1002,6 @@ proc build {} {
     stack 3 6 [expr {$tx1 + 1.0}] [expr {$yc - 0.5}] [expr {$tx1 + 3.0}] [expr {$yc + 0.5}]
     rect m6 [expr {$tx1}] [expr {$yc - 0.82}] [expr {$tx1 + 4.0}] [expr {$ty1 + 2.0}]
 
-    if {[info exists ::env(NLQSI_DEBUG)]} {
-        foreach {net p} $pd { if {$net ni {cut hold vss vdr}} { port_label $net 4 {*}[mid [lrange $p 1 end]] } }
-        port_label base_q1 2 {*}[mid [pinbox $p3 base_q1]]
-        port_label base_q3 2 {*}[mid [pinbox $p3 base_q3]]
-    }
     # cut and hold at the driver's left end
     foreach net {cut hold} {
         lassign [pinbox $pd $net] x1 y1 x2 y2
