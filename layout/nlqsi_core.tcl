@@ -54,7 +54,7 @@ set size {
     CBL   {cap_cmim 36.5 1}
 }
 
-# the last driver from left to right, one column each: {pmos nmos gate pdrain psource ndrain nsource}
+# last driver columns: {pmos nmos gate pdrain psource ndrain nsource}
 set driver {
     {MBI1P MBI1N cut      cut_inv  vdr    cut_inv  vss}
     {MBI2P MBI2N cut_inv  cut_buf  vdr    cut_buf  vss}
@@ -70,7 +70,7 @@ set driver {
     {MPE   MNE   off      charge   vdr    charge   vss}
 }
 
-# cap field: slot pitch, and each array's first slot and shape {column row columns rows}
+# cap field slots: {column row columns rows}
 set cap_pitch 60.0
 set field {
     CBANK {0 0 6 5}
@@ -81,9 +81,10 @@ set field {
     CDD   {4 6 2 1}
 }
 
-# space between npn13G2 boxes, and the half length of the vout bus about the middle of Q1
+# npn13G2 spacing, vout bus half length, tail sink columns
 set npn_gap 0.0
 set bus_half 6.0
+set sink_columns 8
 
 # group origins
 set origin {
@@ -108,14 +109,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# metal levels, the via above each, the enclosure of that via below and above, and its least cut
+# metal levels, vias and enclosures
 set metal {m1 m2 m3 m4 m5 m6 m7}
 set cut   {via1 via2 via3 via4 via5 via6}
 set below {0.06 0.06 0.06 0.06 0.12 0.0}
 set above {0.06 0.06 0.06 0.06 0.52 0.0}
 set least {0.21 0.21 0.21 0.21 0.64 2.0}
 
-# vias from level a to level b in the box, grown about its centre where the box is too small
+# via stack from level a to b
 proc stack {a b x1 y1 x2 y2} {
     if {$a > $b} { lassign [list $b $a] a b }
     set cx [expr {($x1 + $x2) / 2.0}]
@@ -140,7 +141,7 @@ proc stack {a b x1 y1 x2 y2} {
     }
 }
 
-# a wire on one metal level along a path of points
+# wire along a path
 proc wire {level w args} {
     set layer [lindex $::metal [expr {$level - 1}]]
     set h [expr {$w / 2.0}]
@@ -157,27 +158,25 @@ proc port_label {name level x y} {
     label $name c $layer
 }
 
-# a cell with the centre of its bounding box at (cx, cy), turned as Magic's getcell takes it
-proc place {cell cx cy {turn 0}} {
+# cell centred at (cx, cy)
+proc place {cell cx cy} {
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2
     load $::top
     set w [expr {($x2 - $x1) / 2.0}]
     set h [expr {($y2 - $y1) / 2.0}]
-    if {$turn in {90 270}} { lassign [list $h $w] w h }
     box values [r2 [expr {$cx - $w}]]um [r2 [expr {$cy - $h}]]um [r2 [expr {$cx - $w}]]um [r2 [expr {$cy - $h}]]um
-    if {$turn eq "0"} { getcell $cell } else { getcell $cell $turn }
+    getcell $cell
 }
 
-# a box moved by (dx, dy)
 proc shift {b dx dy} {
     lassign $b x1 y1 x2 y2
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-# Magic's generator, with the cell named by its parameters; gencell_makecell names cells by a short
-# hash that gives two different devices the same name
+# Cells are named by their parameters here, because gencell_makecell names them by a short hash
+# that gives two different devices the same name.
 proc generated {device args} {
     set name $device
     foreach {key value} $args { append name _$key[string map {. p - m} $value] }
@@ -196,7 +195,8 @@ proc generated {device args} {
     return $name
 }
 
-# npn13G2 from the kit's KLayout PCell; Magic's own npn generator gives GDS that the deck refuses
+# The npn13G2 comes from the kit's KLayout PCell, since Magic's own npn generator gives GDS that the
+# kit's DRC deck refuses.
 set npn_script {
 import sys
 kit = sys.argv[1] + "/ihp-sg13g2/libs.tech/klayout/python"
@@ -225,10 +225,8 @@ proc npn_cell {nx} {
     return $name
 }
 
-# an npn13G2 with its first emitter at (ox, oy); up is the PCell as drawn (collector strip on top,
-# base strip below, emitter band between), left turns it a quarter to the left (collector on the
-# left, emitters rising). Returns the terminals c, b, e and the box.
-proc npn {nx ox oy {turn up}} {
+# npn13G2 with its first emitter at (ox, oy)
+proc npn {nx ox oy} {
     set cell [npn_cell $nx]
     set e [expr {($nx - 1) * 1.85}]
     set local [dict create \
@@ -238,19 +236,14 @@ proc npn {nx ox oy {turn up}} {
         box [list -3.35 -3.33 [expr {$e + 3.35}] 3.78]]
     set found {}
     dict for {key b} $local {
-        lassign $b x1 y1 x2 y2
-        if {$turn eq "left"} { set b [list [expr {-$y2}] $x1 [expr {-$y1}] $x2] }
         dict set found $key [shift $b $ox $oy]
     }
     lassign [dict get $found box] x1 y1 x2 y2
-    place $cell [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$turn eq "left" ? 270 : 0}]
+    place $cell [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
     return $found
 }
 
-# MOS from Magic's generator centred at (cx, cy), ng fingers of W/ng. side 1 puts the drain bus
-# (Metal2) above the device and the source bus below, side -1 the other way round. The gate bar on
-# the drain side runs left to a Metal2 pad unless pad is 0. Returns g, d, s, the gate bar gy, the
-# strips' x and the box.
+# mos centred at (cx, cy), drain bus above for side 1
 proc mos {kind W L ng cx cy side {pad 1}} {
     set wf [expr {$W / double($ng)}]
     set cell [generated $kind w $wf l $L nf $ng guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
@@ -298,7 +291,7 @@ proc mos {kind W L ng cx cy side {pad 1}} {
         rect via1 [expr {$x0 - 1.34}] [expr {$gy - 0.19}] [expr {$x0 - 0.61}] [expr {$gy + 0.19}]
         set g [list [expr {$x0 - 1.4}] [expr {$gy - 0.25}] [expr {$x0 - 0.55}] [expr {$gy + 0.25}]]
     }
-    # the bar on the far side stays as drawn, widened to the least Metal1 area
+    # far gate bar at least area
     set fy [expr {$cy - $side * $yb}]
     rect m1 [expr {$gx - 0.3}] [expr {$fy - 0.08}] [expr {$gx + 0.3}] [expr {$fy + 0.08}]
     set h [expr {$yb + 0.93}]
@@ -306,7 +299,7 @@ proc mos {kind W L ng cx cy side {pad 1}} {
                 box [list [expr {$x0 - 1.4}] [expr {$cy - $h}] [expr {$xn + 0.6}] [expr {$cy + $h}]]]
 }
 
-# rppd with 'bar 0' centred at (cx, cy), current along y; its ends get Metal2, a on top, b below
+# rppd centred at (cx, cy)
 proc rppd {w l cx cy} {
     set cell [generated rppd w $w l $l bar 0 guard 0 vias 0]
     place $cell $cx $cy
@@ -323,8 +316,7 @@ proc rppd {w l cx cy} {
     return [dict create a $a b $b]
 }
 
-# cap_cmim of side a at (cx, cy): top plate TopMetal1, bottom plate Metal5 0.6 um beyond the MIM.
-# The generator's 30 um limit is lifted to the kit's 5625 um2 (MIM.g).
+# The generator's 30 um limit on a cap_cmim side is lifted to the kit's 5625 um2 (MIM.g).
 proc cmim {a cx cy} {
     set cell [generated cap_cmim w $a l $a wmax 75 lmax 75]
     place $cell $cx $cy
@@ -334,8 +326,7 @@ proc cmim {a cx cy} {
         bottom [list [expr {$cx - $h - 0.6}] [expr {$cy - $h - 0.6}] [expr {$cx + $h + 0.6}] [expr {$cy + $h + 0.6}]]]
 }
 
-# substrate tie (p), well tie (n) in an nwell drawn around it, or their thick-oxide forms (hvp, hvn);
-# a strip of Metal1 and Metal2 with contacts and vias
+# substrate or well tie
 proc tap {kind x1 y1 x2 y2} {
     switch $kind {
         p   { set diff psd; set cont psc }
@@ -353,7 +344,7 @@ proc tap {kind x1 y1 x2 y2} {
     return [list [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]]
 }
 
-# a TopMetal2 pad on a TopMetal1 plate at (x, y)
+# TopMetal2 pad on a plate
 proc tv2 {x y} {
     rect via6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
     rect m7 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
@@ -362,7 +353,7 @@ proc tv2 {x y} {
 
 proc pin {net level b} { return [list $net [concat $level $b]] }
 
-# the n-th pin of a net among a group's pins
+# n-th pin of a net
 proc pinbox {pins net {n 0}} {
     set found {}
     foreach {name p} $pins { if {$name eq $net} { lappend found [lrange $p 1 end] } }
@@ -375,9 +366,7 @@ proc mid {b} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# Q1 and Q1d in one row at (x, y), the first emitter of Q1DA, collectors up: Q1d's onto vcc_coil
-# under CCOIL, Q1's onto the vout bus. Q2 stands turned above the vout bus with its emitters
-# dropping straight onto it. The tail runs over all four emitter bands on Metal3 to Metal5.
+# Q1d, Q1 and Q2
 proc group_hot {x y} {
     set gap $::npn_gap
     set ox $x
@@ -387,12 +376,13 @@ proc group_hot {x y} {
     }
     set pins {}
 
-    # collectors up to Metal2 buses
+    # collector buses
     foreach {net pair} {vcc_coil {Q1DA Q1DB} vout {Q1A Q1B}} {
         foreach name $pair {
             lassign [dict get $q($name) c] x1 y1 x2 y2
         }
-        # the vout bus covers the inner part of the pair only, its collector strips carry the rest
+        # The vout bus covers only the middle of the Q1 pair and the collector strips carry the
+        # rest, because each um of bus adds about 0.12 fF to vout.
         set x1 [lindex [dict get $q([lindex $pair 0]) c] 0]
         set x2 [lindex [dict get $q([lindex $pair 1]) c] 2]
         set xm [expr {([lindex [dict get $q([lindex $pair 0]) c] 2] + [lindex [dict get $q([lindex $pair 1]) c] 0]) / 2.0}]
@@ -415,7 +405,7 @@ proc group_hot {x y} {
         lappend pins {*}[pin $net 2 $bus($net)]
     }
 
-    # Q2 over the middle of Q1, each emitter band dropping onto the vout bus at its inner end
+    # Q2 over the vout bus
     set names {Q2A Q2B}
     set span 0.0
     foreach name $names { set span [expr {$span + ([sz $name] - 1) * 1.85 + 6.7 + $gap}] }
@@ -431,7 +421,7 @@ proc group_hot {x y} {
         if {($x1 + $x2) / 2.0 < $xm} { set xa [expr {$x2 - 1.2}] } else { set xa $x1 }
         rect m2 $xa [expr {$y + 2.4}] [expr {$xa + 1.2}] [expr {$y1 + 0.4}]
     }
-    # Q2 collectors and bases joined at the outer ends, and over the pair on Metal1 and Metal2
+    # Q2 collectors and bases
     set top [expr {$oy + 4.3}]
     set ends {}
     foreach name $names {
@@ -446,10 +436,10 @@ proc group_hot {x y} {
     rect via1 [expr {[lindex $vb 0] + 0.1}] [expr {$top + 0.1}] [expr {[lindex $vb 2] - 0.1}] [expr {$top + 0.7}]
     lappend pins {*}[pin vbias 2 $vb]
 
-    # tail over the four emitter bands
+    # tail strip
     set tl [lindex [dict get $q(Q1DA) e] 0]
     set tr [lindex [dict get $q(Q1B) e] 2]
-    # Metal5 stays over Q1d, away from the vout bus
+    # Metal5 is kept over Q1d only, where it couples nothing to vout.
     foreach name {Q1DA Q1DB Q1A Q1B} top {5 5 4 4} {
         lassign [dict get $q($name) e] x1 y1 x2 y2
         stack 2 $top [expr {$x1 + 0.1}] [expr {$y - 0.54}] [expr {$x2 - 0.1}] [expr {$y + 0.54}]
@@ -459,7 +449,7 @@ proc group_hot {x y} {
     rect m5 {*}$t5
     lappend pins {*}[pin tail 5 $t5]
 
-    # bases: vmid under Q1d on Metal2, base_q1 left on Q1's strips for the Q3 group
+    # Q1d bases on vmid
     lassign [dict get $q(Q1DA) b] x1 y1
     lassign [dict get $q(Q1DB) b] - - x2 y2
     rect m1 $x1 $y1 $x2 $y2
@@ -481,9 +471,7 @@ proc group_hot {x y} {
     return $pins
 }
 
-# Q3 pair under Q1, first emitter at (x, y): collectors strapped up to Q1's base strips at each
-# emitter, the straps joined by a Metal2 bar; emitters on Metal3 and Metal4 to vss; bases joined
-# under the devices on Metal2 for CKICK
+# Q3 under Q1, collectors strapped to Q1's bases
 proc group_q3 {x y q1pins} {
     set gap $::npn_gap
     set q3a [npn [sz Q3A] $x $y]
@@ -519,7 +507,7 @@ proc group_q3 {x y q1pins} {
     rect m4 {*}$vs
     lappend pins {*}[pin vss 4 $vs]
 
-    # bases down to a Metal2 row
+    # base row
     lassign [dict get $q3a b] x1 y1
     lassign [dict get $q3b b] - - x2 y2
     rect m1 $x1 $y1 $x2 $y2
@@ -536,13 +524,10 @@ proc group_q3 {x y q1pins} {
     return $pins
 }
 
-# the tail sink: MT as an array of columns x rows devices, drains up, right edge at x, rows centred
-# on y. Gates run along each row on Metal1 to the itail spine on the left, where MTD stands;
-# sources along each row on Metal2 to the vss spine on the right; drains along each row on Metal3,
-# joined by Metal4 straps and a Metal5 bar at the top.
+# tail sink array
 proc group_sink {x y} {
     lassign [dict get $::size MT] kind W L ng count
-    set cols 8
+    set cols $::sink_columns
     set rows [expr {int(ceil($count / double($cols)))}]
     set wf [expr {$W / double($ng)}]
     set pitch [expr {$L + 0.38}]
@@ -588,7 +573,7 @@ proc group_sink {x y} {
     set tail [list [expr {$x0 + $cp / 2.0 - 2.0}] [expr {$ytop - 1.7}] $x [expr {$ytop + 0.8}]]
     rect m5 {*}$tail
 
-    # itail spine with MTD left of it, vss spine on the right
+    # itail spine and MTD
     set spine [list [expr {$xl - 0.2}] [expr {$y0 + 0.5}] [expr {$xl + 0.8}] [expr {$ytop - 0.5}]]
     rect m2 {*}$spine
     lassign [dict get $::size MTD] kind W L ng
@@ -618,8 +603,7 @@ proc group_sink {x y} {
     return $pins
 }
 
-# MON over MOFF, drains facing each other on base_q1, gates joined on off; MON in an nwell of its
-# own on vhi. CON stands right of them. (x, y): the left end and the height of the base_q1 bar.
+# MON over MOFF
 proc group_switch {x y} {
     lassign [dict get $::size MON] pk pw pl png
     lassign [dict get $::size MOFF] nk nw nl nng
@@ -635,7 +619,7 @@ proc group_switch {x y} {
     lassign [dict get $n d] a b c d
     rect m2 $a $b [expr {$a + 0.5}] [expr {$y + 0.4}]
     lappend pins {*}[pin base_q1 2 [list $x [expr {$y - 0.4}] [expr {$x + 1.0}] [expr {$y + 0.4}]]]
-    # gates: a Metal3 link between the pads
+    # gates
     set gp [dict get $p g]
     set gn [dict get $n g]
     stack 2 3 {*}$gp
@@ -643,7 +627,7 @@ proc group_switch {x y} {
     set gx [expr {([lindex $gp 0] + [lindex $gp 2]) / 2.0}]
     wire 3 0.5 $gx [lindex [mid $gn] 1] $gx [lindex [mid $gp] 1]
     lappend pins {*}[pin off 2 $gn]
-    # MON source and well on vhi, hv ties kept in the thick-oxide marker with the device
+    # MON's source and well on vhi
     lassign [dict get $p box] bx1 by1 bx2 by2
     lassign [dict get $p s] a b c d
     set t [tap hvn [expr {$bx1}] [expr {$by2 + 0.8}] [expr {$bx2}] [expr {$by2 + 1.8}]]
@@ -658,8 +642,7 @@ proc group_switch {x y} {
     return $pins
 }
 
-# the kick inverter under CKICK: MPB and MNB side by side, drains up onto a bar that rises to
-# CKICK's top plate; CKICK's bottom plate reaches up to Q3's bases. (x, y): left end, drain bar.
+# kick inverter
 proc group_kick {x y} {
     lassign [dict get $::size MPB] pk pw pl png
     lassign [dict get $::size MNB] nk nw nl nng
@@ -671,14 +654,14 @@ proc group_kick {x y} {
     set p [mos $pk $pw $pl $png $cxp [expr {$y - 0.93 - 0.22 - $pwf / 2.0}] 1]
     set n [mos $nk $nw $nl $nng $cxn [expr {$y - 0.93 - 0.22 - $nwf / 2.0}] 1]
     set pins {}
-    # MNB's drain joins on Metal4, over its own gate pad
+    # MNB's drain joins on Metal4, over its own gate pad.
     set bar [dict get $p d]
     lassign [dict get $n d] a b c d
     set xm [lindex [mid $bar] 0]
     stack 2 4 $a [expr {$b + 0.06}] $c [expr {$d - 0.06}]
     rect m4 $xm $b $c $d
     lappend pins {*}[pin kick 2 $bar]
-    # gates joined under the devices on Metal3, on from below
+    # gates
     set gp [dict get $p g]
     set gn [dict get $n g]
     stack 2 3 {*}$gp
@@ -688,7 +671,7 @@ proc group_kick {x y} {
     set yl [expr {min($by1, $ny1) - 3.5}]
     wire 3 0.5 [lindex [mid $gp] 0] [lindex [mid $gp] 1] [lindex [mid $gp] 0] $yl [lindex [mid $gn] 0] $yl [lindex [mid $gn] 0] [lindex [mid $gn] 1]
     lappend pins {*}[pin on 3 [list [expr {[lindex [mid $gp] 0] - 0.25}] [expr {$yl - 0.25}] [expr {[lindex [mid $gp] 0] + 0.25}] [expr {$yl + 0.25}]]]
-    # MPB's well and tie on vdr, MNB's tie on vss
+    # ties
     lassign [dict get $p s] a b c d
     set t [tap n [expr {$bx1 + 1.0}] [expr {$by1 - 1.6}] [expr {$bx2 - 0.2}] [expr {$by1 - 0.6}]]
     rect m2 $a [lindex $t 3] $c $d
@@ -701,9 +684,7 @@ proc group_kick {x y} {
     return $pins
 }
 
-# A row of columns, each a pmos over an nmos with their gates joined, drains facing a channel of
-# Metal4 tracks between them: one track per net that leaves a column. vdr and vss are the rails.
-# (x, y): the left end and the top of the nmos.
+# last driver row, with a channel of Metal4 tracks
 proc group_driver {x y} {
     set nets {}
     foreach col $::driver {
@@ -734,13 +715,12 @@ proc group_driver {x y} {
         set ptop [expr {max($ptop, [lindex [dict get $p box] 3])}]
         set nbot [expr {min($nbot, [lindex [dict get $n box] 1])}]
         lappend parts [list $p $n $ps $ns]
-        # gate line on Metal2 left of the column, between the two pads
+        # gate line
         set gx1 [expr {$x0 - 1.4}]
         set gx2 [expr {$x0 - 0.9}]
         rect m2 $gx1 [lindex [dict get $n g] 1] $gx2 [lindex [dict get $p g] 3]
         dict lappend spans $gate [list $gx1 $gx2]
-        # drains: the nmos's at its first strip, up to the pmos's when they share a net; else the
-        # pmos's bus runs right to a line of its own
+        # drains
         set nd_box [dict get $n d]
         set pd_box [dict get $p d]
         set dx1 [expr {$x0 - 0.13}]
@@ -759,7 +739,7 @@ proc group_driver {x y} {
             rect m2 $xr1 [dict get $track $pd] [expr {$xr1 + 0.4}] [lindex $pd_box 3]
             dict lappend spans $pd [list $xr1 [expr {$xr1 + 0.4}]]
         }
-        # a source that is no rail: its bus runs right, and Metal3 crosses the device to the channel
+        # series sources
         foreach {net m} [list $ps $p $ns $n] {
             if {$net in {vdr vss}} continue
             lassign [dict get $m s] a b c d
@@ -773,7 +753,7 @@ proc group_driver {x y} {
         set x0 $next
     }
     set xr [expr {$x0 - 1.0}]
-    # channel: vias at each connector, each track from its first to its last
+    # channel tracks
     set pins {}
     foreach net $nets {
         set t [dict get $track $net]
@@ -793,7 +773,7 @@ proc group_driver {x y} {
         rect m4 {*}$trk
         lappend pins {*}[pin $net 4 $trk]
     }
-    # rails: ptap under the nmos, nwell and ntap over the pmos
+    # rails
     set vss [tap p $x [expr {$nbot - 1.6}] $xr [expr {$nbot - 0.6}]]
     set vdr [tap n [expr {$x + 0.6}] [expr {$ptop + 0.6}] [expr {$xr - 0.6}] [expr {$ptop + 1.6}]]
     rect nwell $x [expr {$yp + 0.5}] $xr [expr {$ptop + 2.0}]
@@ -812,8 +792,7 @@ proc group_driver {x y} {
     return $pins
 }
 
-# cap_cmim arrays in the field at (fx, fy): each takes its slots from the field table, top plates
-# joined on TopMetal1, bottom plates on one Metal5 sheet
+# cap_cmim array in its field slots
 proc cap_array {name fx fy} {
     lassign [dict get $::field $name] c r cols rows
     set a [sz $name]
@@ -840,8 +819,7 @@ proc cap_array {name fx fy} {
                 centre [list $x1 $y1]]
 }
 
-# the field: vss plates joined by a Metal5 bar at the left edge of rows 0 to 5 and by links across
-# the rows; CBD in row 6 is on vcc and open to the left
+# cap field
 proc group_field {fx fy} {
     set pins {}
     foreach name [dict keys $::field] {
@@ -856,8 +834,7 @@ proc group_field {fx fy} {
     return $pins
 }
 
-# RBANK: its resistors stacked at (x, y), vcc joined on Metal3 at the left, vcc_bank on Metal4 at
-# the right and up to TopMetal1
+# RBANK
 proc group_rbank {x y} {
     lassign [dict get $::size RBANK] - w l n
     set tops {}
@@ -885,7 +862,7 @@ proc group_rbank {x y} {
     return [list vcc $vcc vcc_bank [list [expr {$xr + 0.5}] [expr {$ym - 4.0}] [expr {$xr + 2.5}] [expr {$ym + 4.0}]]]
 }
 
-# a Metal2 pad stacked up to TopMetal2 at (x, y), returned as a box on TopMetal2
+# stack up to TopMetal2
 proc riser {x y {from 2}} {
     stack $from 7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
     return [list [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]]
@@ -896,7 +873,7 @@ proc build {} {
     load $::top
     drc off
 
-    # the hot row, Q3 under Q1, the sink left of Q1d
+    # groups
     lassign [org hot] hx hy
     set ph [group_hot $hx $hy]
     set q1a [pinbox $ph base_q1 0]
@@ -910,7 +887,7 @@ proc build {} {
     set pf [group_field {*}[org field]]
     set pr [group_rbank {*}[org rbank]]
 
-    # tail: the sink's bar onto the row's strip
+    # tail
     lassign [pinbox $ps tail] x1 y1 x2 y2
     lassign [pinbox $ph tail] tx1 ty1 tx2 ty2
     rect m5 [expr {$x2 - 3.0}] $ty1 $tx1 $ty2
@@ -920,7 +897,7 @@ proc build {} {
     set vo [pinbox $ph vout]
     port_label vout 2 {*}[mid $vo]
 
-    # CCOIL over Q1d, its top plate down to the vcc_coil bus
+    # CCOIL at the coil's vcc end
     lassign [pinbox $ph vcc_coil] x1 y1 x2 y2
     set a [sz CCOIL]
     set cc [cmim $a [expr {[lindex [pinbox $ph box] 0] + $a / 2.0 - 3.5}] [expr {$y2 + 8.0 + $a / 2.0}]]
@@ -931,7 +908,7 @@ proc build {} {
     port_label vcc_coil 6 $xc [expr {$y2 + 2.0}]
     set ccb [dict get $cc bottom]
 
-    # CBL beside Q2, on vbias over vcc
+    # CBL beside Q2
     lassign [pinbox $ph vbias] x1 y1 x2 y2
     set a [sz CBL]
     set cbl [cmim $a [expr {[lindex $ccb 2] + 2.0 + $a / 2.0 + 0.6}] [expr {$y2 + 3.0 + $a / 2.0 + 0.6}]]
@@ -941,7 +918,7 @@ proc build {} {
     rect m6 [expr {$xb - 1.0}] [expr {$y1 - 0.4}] [expr {$xb + 1.0}] [expr {$by1 + 2.0}]
     port_label vbias 2 [expr {$x1 + 1.0}] [expr {($y1 + $y2) / 2.0}]
 
-    # base_q1: the Q3 bar to the switch pair and on to CON's bottom plate
+    # base_q1 to the switch pair and CON
     lassign [pinbox $p3 base_q1] x1 y1 x2 y2
     lassign [pinbox $sw base_q1] sx1 sy1 sx2 sy2
     set yb [expr {($y1 + $y2) / 2.0}]
@@ -953,8 +930,7 @@ proc build {} {
     wire 2 0.8 $sx2 [expr {($sy1 + $sy2) / 2.0}] [expr {$cx1 + 2.0}] [expr {($sy1 + $sy2) / 2.0}]
     stack 2 5 [expr {$cx1 + 1.0}] [expr {$sy1 + 0.05}] [expr {$cx1 + 3.0}] [expr {$sy2 - 0.05}]
 
-    # kick: the inverter's bar up beside CKICK onto its top plate; CKICK's bottom plate up to the
-    # Q3 bases; RQ3 from the base row down to vq3
+    # kick path and RQ3
     lassign [pinbox $p3 base_q3] bx1 by1 bx2 by2
     set a [sz CKICK]
     set ckx [expr {($bx1 + $bx2) / 2.0}]
@@ -974,8 +950,7 @@ proc build {} {
     set vq3 [riser [expr {($ax1 + $ax2) / 2.0}] [expr {$ay1 - 2.0}]]
     rect m2 $ax1 [expr {$ay1 - 2.0}] $ax2 $ay2
 
-    # the driver's outputs rise at its right end: on to the kick inverter, off to the switch pair,
-    # charge to CON's top plate
+    # driver outputs
     set xr 0
     foreach net {on off charge} {
         set xr [expr {max($xr, [lindex [pinbox $pd $net] 2])}]
@@ -1002,13 +977,13 @@ proc build {} {
     stack 3 6 [expr {$tx1 + 1.0}] [expr {$yc - 0.5}] [expr {$tx1 + 3.0}] [expr {$yc + 0.5}]
     rect m6 [expr {$tx1}] [expr {$yc - 0.82}] [expr {$tx1 + 4.0}] [expr {$ty1 + 2.0}]
 
-    # cut and hold at the driver's left end
+    # cut and hold
     foreach net {cut hold} {
         lassign [pinbox $pd $net] x1 y1 x2 y2
         port_label $net 4 [expr {$x1 + 0.3}] [expr {($y1 + $y2) / 2.0}]
     }
 
-    # field connections on TopMetal2: vhi to CREF, vq3 to CQ3, vmid to CMID, vcc_bank to CBANK
+    # field connections
     lassign [pinbox $sw vhi] x1 y1 x2 y2
     set vh [riser [expr {$x2 - 2.0}] [expr {($y1 + $y2) / 2.0}]]
     lassign [dict get [dict get $pf CREF] top] tx1 ty1 tx2 ty2
@@ -1039,8 +1014,7 @@ proc build {} {
 
     port_label itail 2 {*}[mid [pinbox $ps itail]]
 
-    # vss: a Metal5 ring under the driver, up the sink's far side and over to CCOIL, into the
-    # field's bar; Q3's strip runs left to the sink's spine and takes the switch and kick ties
+    # vss
     set fv [dict get $pf vss]
     set sv [pinbox $ps vss]
     set sb [pinbox $ps box]
@@ -1070,8 +1044,7 @@ proc build {} {
     stack 2 4 [expr {$tx2 - 1.0}] [expr {$ty1 + 0.06}] [expr {$tx2 - 0.06}] [expr {$ty2 - 0.06}]
     rect m4 [expr {$tx2 - 1.06}] $ty1 $tx2 $y2
 
-    # vdr: the driver's rail right to a Metal4 riser, the kick inverter's tie down onto the rail,
-    # RDD on top to CDD
+    # vdr and its de-Q network
     lassign [pinbox $pd vdr] x1 y1 x2 y2
     lassign [pinbox $pk vdr] kx1 ky1 kx2 ky2
     rect m2 $kx1 $y1 [expr {$kx1 + 2.0}] $ky2
@@ -1093,7 +1066,7 @@ proc build {} {
     wire 7 3.0 [expr {$ax1 + 2.0}] $yd [expr {$tx1 + 6.0}] $yd
     tv2 [expr {$tx1 + 6.0}] $yd
 
-    # vbias: CBL's top plate up to RBD, RBD on to CBD
+    # vbias de-Q network
     lassign [org rbd] rx ry
     set rbd [rppd [sz RBD] [sz RBD 2] $rx $ry]
     lassign [dict get $rbd b] bx1 by1 bx2 by2
@@ -1109,7 +1082,7 @@ proc build {} {
     wire 7 3.0 [expr {$ax1 + 12.0}] $yd [expr {$tx1 + 6.0}] $yd
     tv2 [expr {$tx1 + 6.0}] $yd
 
-    # vcc: RBANK's bar up a Metal3 riser to a Metal5 bar from CBL's bottom plate to CBD's
+    # vcc
     lassign [dict get $pr vcc] x1 y1 x2 y2
     set xc [expr {$xd - 4.0}]
     set cbb [dict get $cbl bottom]
@@ -1134,7 +1107,7 @@ select top cell
 puts "nlqsi_core: [box values] um"
 gds write [file join $out nlqsi_core.raw.gds]
 
-# Magic writes rppd without EXTBlock (111/0), so it is added here over each resistor's pSD
+# Magic writes rppd without EXTBlock (111/0), so it is added over each resistor's pSD.
 set extblock {
 import sys
 import klayout.db as db
