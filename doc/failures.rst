@@ -37,3 +37,56 @@ broke the operating point at ss_cold and sel 1 and 2, which converge without it.
 in vbias_mc only. Some operating points at ss_cold and ff_hot still fail in the q2_rest, buffer_loop,
 vbias_mc, pulse and ripple decks, with the npn13G2 self-heating node returning NaN in the first
 Newton steps. This is not fixed yet, and the rows that lose a run stand in signoff/pending.
+
+Pulse amplitude that depends on the trigger's history
+-----------------------------------------------------
+
+From the operating point into a 1 GHz trigger (whole circuit, schematic, tt, sel 0, 30 ns) the
+peak read 80 mV for the first pulse, 134 mV for the second and 108 mV settled after 20 ns. Three
+causes were found in the waveforms. Q1's current was set by its VBE, and Q1 cooled by 13 K once it
+conducted only part of each period, so its current at the cut fell from 30 to 23 mA. Q2's current
+followed the mean of vout - vcc, which the coil's series resistance moves with Q1's duty. Q3's
+base still sat 140 mV below vq3 when each kick arrived, because the kick ended with cut about
+500 ps earlier and the base recovered through 600 ohm. The fixes are the steering pair with a
+tail sink, the replica referred to the tank node, and a one-shot kick with a 300 ohm recovery.
+
+Shoot-through from vhi into Q3
+------------------------------
+
+With the base switch MON widened to 100 um, vhi sagged by 85 mV over 8 ns of pulsing (tt, sel 0).
+MON was still on when Q3 fired, because its gate is driven through the AOI and an inverter, and the
+cut's fall on Q1's base pulled MON's gate below 0 V through its gate-drain capacitance. Q3 then
+pulled tens of mA from vhi for about 50 ps of every period. The AOI's series devices and the off
+inverter were widened so that MON turns off as Q3 fires, and MON went back to 60 um.
+
+Slow end of the one-shot at ss_hot
+----------------------------------
+
+At ss_hot Q1's base came back up only about 250 ps before the next cut, and Q1d still carried
+6 mA of the tail at the cut (sel 0 peak 55 to 62 mV). The AOI's pull-up (two 6 um PMOS in series)
+and the NAND's pull-up on cut_late released the kick and MON 350 ps after cut_late fell. Both were
+widened, and Q1d carries 0.8 mA or less at the cut at ss_hot.
+
+Cut edge slowed by the series NAND
+----------------------------------
+
+Making the kick a NAND of cut and cut_late put two NMOS in series on the critical edge, and the
+receiver's cut had to drive 80 um of gate. The kick rose at 18 mV/ps at ss_hot and the peak fell
+to 66 mV. The core now buffers cut with two inverters (the receiver sees 4 um / 8 um) and the NAND's
+series devices are 48 um and 96 um. The sel 0 peak at ss_hot rose to 87 mV.
+
+Schematic pins that short by position
+-------------------------------------
+
+Two devices added to the core at the coordinates of existing ones were joined by their label pins,
+because xschem connects pins that share a point. The off inverter's gate came out on hold. Every
+device now sits at coordinates of its own, which is checked before a device is added.
+
+Transient operating point lost at ss_cold
+-----------------------------------------
+
+The operating point that ngspice computes at the start of a transient failed at ss_cold in most
+pulse decks: the first Newton step gives the npn13G2 thermal nodes NaN, and gmin stepping, source
+stepping and the transient ramp all fail from there. A separate op command in the same deck
+converges through gmin stepping, and the transient then starts from its solution. Every transient
+deck now takes its own operating point first.
