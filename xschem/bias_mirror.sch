@@ -101,10 +101,10 @@ m=100
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 670 0 1 0 {name=l_MPHI_D lab=vhi}
-C {devices/lab_pin.sym} 500 640 0 0 0 {name=l_MPHI_G lab=pgate}
-C {devices/lab_pin.sym} 540 610 0 1 0 {name=l_MPHI_S lab=vddh}
-C {devices/lab_pin.sym} 540 640 0 1 0 {name=l_MPHI_B lab=vddh}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l_MPHI_D lab=vhi}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l_MPHI_G lab=pgate}
+C {devices/lab_pin.sym} 540 610 0 1 {name=l_MPHI_S lab=vddh}
+C {devices/lab_pin.sym} 540 640 0 1 {name=l_MPHI_B lab=vddh}
 T {2 ma into the q1 level stack, stiff against the base charge} 630 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MPTAIL
 l=2u
@@ -114,10 +114,10 @@ m=10
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 830 0 1 0 {name=l_MPTAIL_D lab=itail}
-C {devices/lab_pin.sym} 500 800 0 0 0 {name=l_MPTAIL_G lab=pgate}
-C {devices/lab_pin.sym} 540 770 0 1 0 {name=l_MPTAIL_S lab=vddh}
-C {devices/lab_pin.sym} 540 800 0 1 0 {name=l_MPTAIL_B lab=vddh}
+C {devices/lab_pin.sym} 540 830 0 1 {name=l_MPTAIL_D lab=itail}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l_MPTAIL_G lab=pgate}
+C {devices/lab_pin.sym} 540 770 0 1 {name=l_MPTAIL_S lab=vddh}
+C {devices/lab_pin.sym} 540 800 0 1 {name=l_MPTAIL_B lab=vddh}
 T {200 ua into the tail reference diode} 630 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 480 0 0 {name=QQ3
 model="npn13G2"
@@ -139,18 +139,18 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1040 -30 0 1 0 {name=l_RHI_P lab=vhi}
-C {devices/lab_pin.sym} 1040 30 0 1 0 {name=l_RHI_M lab=vmid}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l_RHI_P lab=vhi}
+C {devices/lab_pin.sym} 1040 30 0 1 {name=l_RHI_M lab=vmid}
 T {about 150 ohm, vhi 300 mv above vmid: q1 keeps 99 % of the tail with its base not yet settled} 1150 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 160 0 0 {name=QMID
 model="npn13G2"
 spiceprefix=X
 Nx=2
 }
-C {devices/lab_pin.sym} 1060 130 0 1 0 {name=l_QMID_C lab=vmid}
-C {devices/lab_pin.sym} 1020 160 0 0 0 {name=l_QMID_B lab=vmid}
-C {devices/lab_pin.sym} 1060 190 0 1 0 {name=l_QMID_E lab=mid_emitter}
-C {devices/lab_pin.sym} 1060 160 0 1 0 {name=l_QMID_S lab=vss}
+C {devices/lab_pin.sym} 1060 130 0 1 {name=l_QMID_C lab=vmid}
+C {devices/lab_pin.sym} 1020 160 0 0 {name=l_QMID_B lab=vmid}
+C {devices/lab_pin.sym} 1060 190 0 1 {name=l_QMID_E lab=mid_emitter}
+C {devices/lab_pin.sym} 1060 160 0 1 {name=l_QMID_S lab=vss}
 T {density near q1d, so vmid tracks its vbe} 1150 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=RMID
 w=8e-6
@@ -161,6 +161,6 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1040 290 0 1 0 {name=l_RMID_P lab=mid_emitter}
-C {devices/lab_pin.sym} 1040 350 0 1 0 {name=l_RMID_M lab=vss}
+C {devices/lab_pin.sym} 1040 290 0 1 {name=l_RMID_P lab=mid_emitter}
+C {devices/lab_pin.sym} 1040 350 0 1 {name=l_RMID_M lab=vss}
 T {about 125 ohm, keeps the tail sink saturated while q1d conducts} 1150 310 0 0 0.2 0.2 {}

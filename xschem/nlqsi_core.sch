@@ -50,20 +50,20 @@ model="npn13G2"
 spiceprefix=X
 Nx=8
 }
-C {devices/lab_pin.sym} 20 610 0 1 0 {name=l_Q1DA_C lab=vcc_coil}
-C {devices/lab_pin.sym} -20 640 0 0 0 {name=l_Q1DA_B lab=vmid}
-C {devices/lab_pin.sym} 20 670 0 1 0 {name=l_Q1DA_E lab=tail}
-C {devices/lab_pin.sym} 20 640 0 1 0 {name=l_Q1DA_S lab=vss}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l_Q1DA_C lab=vcc_coil}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l_Q1DA_B lab=vmid}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l_Q1DA_E lab=tail}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l_Q1DA_S lab=vss}
 T {half of q1d, takes the tail while q1 is cut} 110 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q1DB
 model="npn13G2"
 spiceprefix=X
 Nx=8
 }
-C {devices/lab_pin.sym} 20 770 0 1 0 {name=l_Q1DB_C lab=vcc_coil}
-C {devices/lab_pin.sym} -20 800 0 0 0 {name=l_Q1DB_B lab=vmid}
-C {devices/lab_pin.sym} 20 830 0 1 0 {name=l_Q1DB_E lab=tail}
-C {devices/lab_pin.sym} 20 800 0 1 0 {name=l_Q1DB_S lab=vss}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l_Q1DB_C lab=vcc_coil}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l_Q1DB_B lab=vmid}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l_Q1DB_E lab=tail}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l_Q1DB_S lab=vss}
 T {half of q1d, same size as q1} 110 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MT
 l=2u
@@ -73,10 +73,10 @@ m=72
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 930 0 1 0 {name=l_MT_D lab=tail}
-C {devices/lab_pin.sym} -20 960 0 0 0 {name=l_MT_G lab=itail}
-C {devices/lab_pin.sym} 20 990 0 1 0 {name=l_MT_S lab=vss}
-C {devices/lab_pin.sym} 20 960 0 1 0 {name=l_MT_B lab=vss}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l_MT_D lab=tail}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l_MT_G lab=itail}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l_MT_S lab=vss}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l_MT_B lab=vss}
 T {tail sink, 144 times itail, long for a flat current from 0.15 v} 110 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MTD
 l=2u
@@ -86,10 +86,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1090 0 1 0 {name=l_MTD_D lab=itail}
-C {devices/lab_pin.sym} -20 1120 0 0 0 {name=l_MTD_G lab=itail}
-C {devices/lab_pin.sym} 20 1150 0 1 0 {name=l_MTD_S lab=vss}
-C {devices/lab_pin.sym} 20 1120 0 1 0 {name=l_MTD_B lab=vss}
+C {devices/lab_pin.sym} 20 1090 0 1 {name=l_MTD_D lab=itail}
+C {devices/lab_pin.sym} -20 1120 0 0 {name=l_MTD_G lab=itail}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l_MTD_S lab=vss}
+C {devices/lab_pin.sym} 20 1120 0 1 {name=l_MTD_B lab=vss}
 T {reference diode of the sink} 110 1110 0 0 0.2 0.2 {}
 T {damping device q2} 480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q2A
@@ -124,10 +124,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 30 0 1 0 {name=l_MPA_D lab=on}
-C {devices/lab_pin.sym} 1020 0 0 0 0 {name=l_MPA_G lab=cut_buf}
-C {devices/lab_pin.sym} 1060 -30 0 1 0 {name=l_MPA_S lab=vdr}
-C {devices/lab_pin.sym} 1060 0 0 1 0 {name=l_MPA_B lab=vdr}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l_MPA_D lab=on}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l_MPA_G lab=cut_buf}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l_MPA_S lab=vdr}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l_MPA_B lab=vdr}
 T {nand, ends the kick when cut_late falls} 1150 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=MPA2
 l=0.13u
@@ -137,10 +137,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 190 0 1 0 {name=l_MPA2_D lab=on}
-C {devices/lab_pin.sym} 1020 160 0 0 0 {name=l_MPA2_G lab=cut_late}
-C {devices/lab_pin.sym} 1060 130 0 1 0 {name=l_MPA2_S lab=vdr}
-C {devices/lab_pin.sym} 1060 160 0 1 0 {name=l_MPA2_B lab=vdr}
+C {devices/lab_pin.sym} 1060 190 0 1 {name=l_MPA2_D lab=on}
+C {devices/lab_pin.sym} 1020 160 0 0 {name=l_MPA2_G lab=cut_late}
+C {devices/lab_pin.sym} 1060 130 0 1 {name=l_MPA2_S lab=vdr}
+C {devices/lab_pin.sym} 1060 160 0 1 {name=l_MPA2_B lab=vdr}
 T {nand, wide: ends the kick promptly at ss} 1150 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=MNA
 l=0.13u
@@ -150,10 +150,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 290 0 1 0 {name=l_MNA_D lab=on}
-C {devices/lab_pin.sym} 1020 320 0 0 0 {name=l_MNA_G lab=cut_buf}
-C {devices/lab_pin.sym} 1060 350 0 1 0 {name=l_MNA_S lab=on_mid}
-C {devices/lab_pin.sym} 1060 320 0 1 0 {name=l_MNA_B lab=vss}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l_MNA_D lab=on}
+C {devices/lab_pin.sym} 1020 320 0 0 {name=l_MNA_G lab=cut_buf}
+C {devices/lab_pin.sym} 1060 350 0 1 {name=l_MNA_S lab=on_mid}
+C {devices/lab_pin.sym} 1060 320 0 1 {name=l_MNA_B lab=vss}
 T {fast fall of on, the cut edge, wide in series} 1150 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MNA2
 l=0.13u
@@ -163,10 +163,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 450 0 1 0 {name=l_MNA2_D lab=on_mid}
-C {devices/lab_pin.sym} 1020 480 0 0 0 {name=l_MNA2_G lab=cut_late}
-C {devices/lab_pin.sym} 1060 510 0 1 0 {name=l_MNA2_S lab=vss}
-C {devices/lab_pin.sym} 1060 480 0 1 0 {name=l_MNA2_B lab=vss}
+C {devices/lab_pin.sym} 1060 450 0 1 {name=l_MNA2_D lab=on_mid}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l_MNA2_G lab=cut_late}
+C {devices/lab_pin.sym} 1060 510 0 1 {name=l_MNA2_S lab=vss}
+C {devices/lab_pin.sym} 1060 480 0 1 {name=l_MNA2_B lab=vss}
 T {series pair, already on at the cut, twice as wide} 1150 470 0 0 0.2 0.2 {}
 T {last driver, kick path} 1000 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPB
@@ -287,8 +287,8 @@ C {devices/lab_pin.sym} 1560 1730 0 1 {name=l_CREF_c0 lab=vhi}
 C {devices/lab_pin.sym} 1560 1790 0 1 {name=l_CREF_c1 lab=vss}
 T {20 pf, carries the turn-on charge} 1670 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 1920 0 0 {name=CMID model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1890 0 1 0 {name=l_CMID_c0 lab=vmid}
-C {devices/lab_pin.sym} 1560 1950 0 1 0 {name=l_CMID_c1 lab=vss}
+C {devices/lab_pin.sym} 1560 1890 0 1 {name=l_CMID_c0 lab=vmid}
+C {devices/lab_pin.sym} 1560 1950 0 1 {name=l_CMID_c1 lab=vss}
 T {5 pf, carries the base current of q1d} 1670 1910 0 0 0.2 0.2 {}
 T {discharge device q3} 2040 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 2080 0 0 0 {name=Q3A
@@ -401,10 +401,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 30 0 1 0 {name=l_MD1P_D lab=late1}
-C {devices/lab_pin.sym} 2580 0 0 0 0 {name=l_MD1P_G lab=cut_buf}
-C {devices/lab_pin.sym} 2620 -30 0 1 0 {name=l_MD1P_S lab=vdr}
-C {devices/lab_pin.sym} 2620 0 0 1 0 {name=l_MD1P_B lab=vdr}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=l_MD1P_D lab=late1}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l_MD1P_G lab=cut_buf}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=l_MD1P_S lab=vdr}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=l_MD1P_B lab=vdr}
 T {sets most of the 80 ps one-shot} 2710 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=MD1N
 l=0.13u
@@ -414,10 +414,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 130 0 1 0 {name=l_MD1N_D lab=late1}
-C {devices/lab_pin.sym} 2580 160 0 0 0 {name=l_MD1N_G lab=cut_buf}
-C {devices/lab_pin.sym} 2620 190 0 1 0 {name=l_MD1N_S lab=vss}
-C {devices/lab_pin.sym} 2620 160 0 1 0 {name=l_MD1N_B lab=vss}
+C {devices/lab_pin.sym} 2620 130 0 1 {name=l_MD1N_D lab=late1}
+C {devices/lab_pin.sym} 2580 160 0 0 {name=l_MD1N_G lab=cut_buf}
+C {devices/lab_pin.sym} 2620 190 0 1 {name=l_MD1N_S lab=vss}
+C {devices/lab_pin.sym} 2620 160 0 1 {name=l_MD1N_B lab=vss}
 T {sets most of the 80 ps one-shot} 2710 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 320 0 0 {name=MD2P
 l=0.13u
@@ -427,10 +427,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 350 0 1 0 {name=l_MD2P_D lab=late2}
-C {devices/lab_pin.sym} 2580 320 0 0 0 {name=l_MD2P_G lab=late1}
-C {devices/lab_pin.sym} 2620 290 0 1 0 {name=l_MD2P_S lab=vdr}
-C {devices/lab_pin.sym} 2620 320 0 1 0 {name=l_MD2P_B lab=vdr}
+C {devices/lab_pin.sym} 2620 350 0 1 {name=l_MD2P_D lab=late2}
+C {devices/lab_pin.sym} 2580 320 0 0 {name=l_MD2P_G lab=late1}
+C {devices/lab_pin.sym} 2620 290 0 1 {name=l_MD2P_S lab=vdr}
+C {devices/lab_pin.sym} 2620 320 0 1 {name=l_MD2P_B lab=vdr}
 T {buffer} 2710 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 480 0 0 {name=MD2N
 l=0.13u
@@ -440,10 +440,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 450 0 1 0 {name=l_MD2N_D lab=late2}
-C {devices/lab_pin.sym} 2580 480 0 0 0 {name=l_MD2N_G lab=late1}
-C {devices/lab_pin.sym} 2620 510 0 1 0 {name=l_MD2N_S lab=vss}
-C {devices/lab_pin.sym} 2620 480 0 1 0 {name=l_MD2N_B lab=vss}
+C {devices/lab_pin.sym} 2620 450 0 1 {name=l_MD2N_D lab=late2}
+C {devices/lab_pin.sym} 2580 480 0 0 {name=l_MD2N_G lab=late1}
+C {devices/lab_pin.sym} 2620 510 0 1 {name=l_MD2N_S lab=vss}
+C {devices/lab_pin.sym} 2620 480 0 1 {name=l_MD2N_B lab=vss}
 T {buffer} 2710 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 640 0 0 {name=MD3P
 l=0.13u
@@ -453,10 +453,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 670 0 1 0 {name=l_MD3P_D lab=cut_late}
-C {devices/lab_pin.sym} 2580 640 0 0 0 {name=l_MD3P_G lab=late2}
-C {devices/lab_pin.sym} 2620 610 0 1 0 {name=l_MD3P_S lab=vdr}
-C {devices/lab_pin.sym} 2620 640 0 1 0 {name=l_MD3P_B lab=vdr}
+C {devices/lab_pin.sym} 2620 670 0 1 {name=l_MD3P_D lab=cut_late}
+C {devices/lab_pin.sym} 2580 640 0 0 {name=l_MD3P_G lab=late2}
+C {devices/lab_pin.sym} 2620 610 0 1 {name=l_MD3P_S lab=vdr}
+C {devices/lab_pin.sym} 2620 640 0 1 {name=l_MD3P_B lab=vdr}
 T {drives the nand and aoi gates, about 90 ff} 2710 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MD3N
 l=0.13u
@@ -466,10 +466,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 770 0 1 0 {name=l_MD3N_D lab=cut_late}
-C {devices/lab_pin.sym} 2580 800 0 0 0 {name=l_MD3N_G lab=late2}
-C {devices/lab_pin.sym} 2620 830 0 1 0 {name=l_MD3N_S lab=vss}
-C {devices/lab_pin.sym} 2620 800 0 1 0 {name=l_MD3N_B lab=vss}
+C {devices/lab_pin.sym} 2620 770 0 1 {name=l_MD3N_D lab=cut_late}
+C {devices/lab_pin.sym} 2580 800 0 0 {name=l_MD3N_G lab=late2}
+C {devices/lab_pin.sym} 2620 830 0 1 {name=l_MD3N_S lab=vss}
+C {devices/lab_pin.sym} 2620 800 0 1 {name=l_MD3N_B lab=vss}
 T {drives the nand and aoi gates, about 90 ff} 2710 790 0 0 0.2 0.2 {}
 T {hold-off of the q1 base} 3600 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 0 0 0 {name=MPN1
@@ -480,10 +480,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3660 30 0 1 0 {name=l_MPN1_D lab=ao_mid}
-C {devices/lab_pin.sym} 3620 0 0 0 0 {name=l_MPN1_G lab=cut_buf}
-C {devices/lab_pin.sym} 3660 -30 0 1 0 {name=l_MPN1_S lab=vdr}
-C {devices/lab_pin.sym} 3660 0 0 1 0 {name=l_MPN1_B lab=vdr}
+C {devices/lab_pin.sym} 3660 30 0 1 {name=l_MPN1_D lab=ao_mid}
+C {devices/lab_pin.sym} 3620 0 0 0 {name=l_MPN1_G lab=cut_buf}
+C {devices/lab_pin.sym} 3660 -30 0 1 {name=l_MPN1_S lab=vdr}
+C {devices/lab_pin.sym} 3660 0 0 1 {name=l_MPN1_B lab=vdr}
 T {aoi, releases q1 with the kick} 3750 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 160 0 0 {name=MPN1B
 l=0.13u
@@ -493,10 +493,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3660 190 0 1 0 {name=l_MPN1B_D lab=ao_mid}
-C {devices/lab_pin.sym} 3620 160 0 0 0 {name=l_MPN1B_G lab=cut_late}
-C {devices/lab_pin.sym} 3660 130 0 1 0 {name=l_MPN1B_S lab=vdr}
-C {devices/lab_pin.sym} 3660 160 0 1 0 {name=l_MPN1B_B lab=vdr}
+C {devices/lab_pin.sym} 3660 190 0 1 {name=l_MPN1B_D lab=ao_mid}
+C {devices/lab_pin.sym} 3620 160 0 0 {name=l_MPN1B_G lab=cut_late}
+C {devices/lab_pin.sym} 3660 130 0 1 {name=l_MPN1B_S lab=vdr}
+C {devices/lab_pin.sym} 3660 160 0 1 {name=l_MPN1B_B lab=vdr}
 T {aoi, wide: releases q1 promptly at ss} 3750 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 320 0 0 {name=MPN2
 l=0.13u
@@ -506,10 +506,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3660 350 0 1 0 {name=l_MPN2_D lab=switch_n}
-C {devices/lab_pin.sym} 3620 320 0 0 0 {name=l_MPN2_G lab=hold}
-C {devices/lab_pin.sym} 3660 290 0 1 0 {name=l_MPN2_S lab=ao_mid}
-C {devices/lab_pin.sym} 3660 320 0 1 0 {name=l_MPN2_B lab=vdr}
+C {devices/lab_pin.sym} 3660 350 0 1 {name=l_MPN2_D lab=switch_n}
+C {devices/lab_pin.sym} 3620 320 0 0 {name=l_MPN2_G lab=hold}
+C {devices/lab_pin.sym} 3660 290 0 1 {name=l_MPN2_S lab=ao_mid}
+C {devices/lab_pin.sym} 3660 320 0 1 {name=l_MPN2_B lab=vdr}
 T {aoi, hold keeps q1 off, wide in series} 3750 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3640 480 0 0 {name=MNN1
 l=0.13u
@@ -519,10 +519,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3660 450 0 1 0 {name=l_MNN1_D lab=switch_n}
-C {devices/lab_pin.sym} 3620 480 0 0 0 {name=l_MNN1_G lab=cut_buf}
-C {devices/lab_pin.sym} 3660 510 0 1 0 {name=l_MNN1_S lab=sw_mid}
-C {devices/lab_pin.sym} 3660 480 0 1 0 {name=l_MNN1_B lab=vss}
+C {devices/lab_pin.sym} 3660 450 0 1 {name=l_MNN1_D lab=switch_n}
+C {devices/lab_pin.sym} 3620 480 0 0 {name=l_MNN1_G lab=cut_buf}
+C {devices/lab_pin.sym} 3660 510 0 1 {name=l_MNN1_S lab=sw_mid}
+C {devices/lab_pin.sym} 3660 480 0 1 {name=l_MNN1_B lab=vss}
 T {aoi, mon off about as soon as q3 fires} 3750 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3640 640 0 0 {name=MNN1B
 l=0.13u
@@ -532,10 +532,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3660 610 0 1 0 {name=l_MNN1B_D lab=sw_mid}
-C {devices/lab_pin.sym} 3620 640 0 0 0 {name=l_MNN1B_G lab=cut_late}
-C {devices/lab_pin.sym} 3660 670 0 1 0 {name=l_MNN1B_S lab=vss}
-C {devices/lab_pin.sym} 3660 640 0 1 0 {name=l_MNN1B_B lab=vss}
+C {devices/lab_pin.sym} 3660 610 0 1 {name=l_MNN1B_D lab=sw_mid}
+C {devices/lab_pin.sym} 3620 640 0 0 {name=l_MNN1B_G lab=cut_late}
+C {devices/lab_pin.sym} 3660 670 0 1 {name=l_MNN1B_S lab=vss}
+C {devices/lab_pin.sym} 3660 640 0 1 {name=l_MNN1B_B lab=vss}
 T {aoi, series pair, already on at the cut} 3750 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3640 800 0 0 {name=MNN2
 l=0.13u
@@ -545,10 +545,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3660 770 0 1 0 {name=l_MNN2_D lab=switch_n}
-C {devices/lab_pin.sym} 3620 800 0 0 0 {name=l_MNN2_G lab=hold}
-C {devices/lab_pin.sym} 3660 830 0 1 0 {name=l_MNN2_S lab=vss}
-C {devices/lab_pin.sym} 3660 800 0 1 0 {name=l_MNN2_B lab=vss}
+C {devices/lab_pin.sym} 3660 770 0 1 {name=l_MNN2_D lab=switch_n}
+C {devices/lab_pin.sym} 3620 800 0 0 {name=l_MNN2_G lab=hold}
+C {devices/lab_pin.sym} 3660 830 0 1 {name=l_MNN2_S lab=vss}
+C {devices/lab_pin.sym} 3660 800 0 1 {name=l_MNN2_B lab=vss}
 T {aoi, static hold} 3750 790 0 0 0.2 0.2 {}
 T {input buffer} 4160 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=MBI1P
@@ -559,10 +559,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 30 0 1 0 {name=l_MBI1P_D lab=cut_inv}
-C {devices/lab_pin.sym} 4180 0 0 0 0 {name=l_MBI1P_G lab=cut}
-C {devices/lab_pin.sym} 4220 -30 0 1 0 {name=l_MBI1P_S lab=vdr}
-C {devices/lab_pin.sym} 4220 0 0 1 0 {name=l_MBI1P_B lab=vdr}
+C {devices/lab_pin.sym} 4220 30 0 1 {name=l_MBI1P_D lab=cut_inv}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l_MBI1P_G lab=cut}
+C {devices/lab_pin.sym} 4220 -30 0 1 {name=l_MBI1P_S lab=vdr}
+C {devices/lab_pin.sym} 4220 0 0 1 {name=l_MBI1P_B lab=vdr}
 T {small load on the receiver} 4310 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 0 {name=MBI1N
 l=0.13u
@@ -572,10 +572,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 130 0 1 0 {name=l_MBI1N_D lab=cut_inv}
-C {devices/lab_pin.sym} 4180 160 0 0 0 {name=l_MBI1N_G lab=cut}
-C {devices/lab_pin.sym} 4220 190 0 1 0 {name=l_MBI1N_S lab=vss}
-C {devices/lab_pin.sym} 4220 160 0 1 0 {name=l_MBI1N_B lab=vss}
+C {devices/lab_pin.sym} 4220 130 0 1 {name=l_MBI1N_D lab=cut_inv}
+C {devices/lab_pin.sym} 4180 160 0 0 {name=l_MBI1N_G lab=cut}
+C {devices/lab_pin.sym} 4220 190 0 1 {name=l_MBI1N_S lab=vss}
+C {devices/lab_pin.sym} 4220 160 0 1 {name=l_MBI1N_B lab=vss}
 T {small load on the receiver} 4310 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 320 0 0 {name=MBI2P
 l=0.13u
@@ -585,10 +585,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 350 0 1 0 {name=l_MBI2P_D lab=cut_buf}
-C {devices/lab_pin.sym} 4180 320 0 0 0 {name=l_MBI2P_G lab=cut_inv}
-C {devices/lab_pin.sym} 4220 290 0 1 0 {name=l_MBI2P_S lab=vdr}
-C {devices/lab_pin.sym} 4220 320 0 1 0 {name=l_MBI2P_B lab=vdr}
+C {devices/lab_pin.sym} 4220 350 0 1 {name=l_MBI2P_D lab=cut_buf}
+C {devices/lab_pin.sym} 4180 320 0 0 {name=l_MBI2P_G lab=cut_inv}
+C {devices/lab_pin.sym} 4220 290 0 1 {name=l_MBI2P_S lab=vdr}
+C {devices/lab_pin.sym} 4220 320 0 1 {name=l_MBI2P_B lab=vdr}
 T {drives the nand, aoi and delay, about 150 ff} 4310 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 480 0 0 {name=MBI2N
 l=0.13u
@@ -598,8 +598,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 450 0 1 0 {name=l_MBI2N_D lab=cut_buf}
-C {devices/lab_pin.sym} 4180 480 0 0 0 {name=l_MBI2N_G lab=cut_inv}
-C {devices/lab_pin.sym} 4220 510 0 1 0 {name=l_MBI2N_S lab=vss}
-C {devices/lab_pin.sym} 4220 480 0 1 0 {name=l_MBI2N_B lab=vss}
+C {devices/lab_pin.sym} 4220 450 0 1 {name=l_MBI2N_D lab=cut_buf}
+C {devices/lab_pin.sym} 4180 480 0 0 {name=l_MBI2N_G lab=cut_inv}
+C {devices/lab_pin.sym} 4220 510 0 1 {name=l_MBI2N_S lab=vss}
+C {devices/lab_pin.sym} 4220 480 0 1 {name=l_MBI2N_B lab=vss}
 T {drives the nand, aoi and delay, about 150 ff} 4310 470 0 0 0.2 0.2 {}
