@@ -105,6 +105,15 @@ Run the measurement tests and the whole sign-off (what CI runs):
 
     make setup test
 
+`make layout` draws the core, nlqsi_core, in batch Magic from layout/nlqsi_core.tcl and writes
+build/layout/nlqsi_core.gds. Its DRC and LVS, its extraction and the core_pulse bench (the whole
+circuit with the extracted core and the other blocks as schematics) run from signoff/nlqsi_core.toml:
+
+    make netlists layout
+    signoff run signoff/nlqsi_core.toml --only drc,lvs
+    signoff extract signoff/nlqsi_core.toml nlqsi_core
+    signoff sim signoff/nlqsi_core.toml core_pulse --corner tt
+
 `make delay-slope` sweeps the trigger-to-cut delay of the receiver against vdd at every corner and
 writes the slopes to doc/delay_slope.txt.
 
@@ -113,6 +122,7 @@ writes the slopes to doc/delay_slope.txt.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
+| layout/ | the drawn core as a Magic Tcl script |
 | spice/ | top level and the lumped tank and coupler, hand-written SPICE |
 | bench/ | ngspice testbenches and the package fixture |
 | measure/ | pulse measurements (FWHM, ringing, peak, peak time, pulse count, settle time) |
