@@ -90,3 +90,35 @@ pulse decks: the first Newton step gives the npn13G2 thermal nodes NaN, and gmin
 stepping and the transient ramp all fail from there. A separate op command in the same deck
 converges through gmin stepping, and the transient then starts from its solution. Every transient
 deck now takes its own operating point first.
+
+Wiring on vout of the drawn core
+--------------------------------
+
+The first redraw of the core ran a Metal2 bus along the whole collector strips of the Q1 pair,
+0.25 um from the emitter band, and the tail on Metal3 to Metal5 over all four emitter bands. Its
+extraction gave 18.9 fF of wiring on vout, 9.1 fF of it to the tail. The bus now stands on Metal1
+posts about 1 um above the collector strips and covers only the middle 12 um of the pair, and the
+tail keeps its Metal5 over Q1d. The extraction of the drawn core (signoff extract, core
+configuration) gives 10.8 fF on vout. A bare npn13G2 cell of the kit, extracted alone in Magic,
+puts 8.3 fF of that on the collector strips of Q1 and the emitter bands of Q2.
+
+Shorts in the first core redraw
+-------------------------------
+
+LVS of the first redraw found base_q1 joined to off, because the Metal2 route from Q3's collector
+bar to the switch pair ran through the gate pad of MON. It also found ao_mid, sw_mid and switch_n
+joined, because a pmos drain line and a series source line of one driver column shared an x
+position. The switch pair now sits at the height of Q3's bar, and each driver column has places of
+its own, right of its devices, for a pmos drain and a series source.
+
+Extracted core stalls the transient
+-----------------------------------
+
+The core_pulse bench runs on the extracted core at tt, but at ss_cold and ss_hot ngspice stops
+with 'timestep too small' at Q1 in the first femtoseconds of the transient, while the same bench
+on the schematic core runs at every corner. The extraction also writes Q2A and Q2B, two npn13G2 of
+Nx 4, as one device of Nx 8, whatever the drawing: turned a quarter, spaced 1 um apart or with
+their emitters joined on Metal3, the pair came back as one. Written back as two devices of Nx 4 by
+hand, the extracted core ran at ss_cold (FWHM 5.24 ps) but still stopped at ss_hot, 0.27 ns into
+the run. Dropping the 0.5 pF that the extraction puts between the tail and itail did not help. The
+cause is not found yet.
