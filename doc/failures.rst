@@ -115,8 +115,9 @@ Extracted core stalls the transient
 -----------------------------------
 
 The core_pulse bench runs on the extracted core at tt, but at ss_cold and ss_hot ngspice stops
-with 'timestep too small' at Q1 in the first femtoseconds of the transient, while the same bench
-on the schematic core runs at every corner. The extraction also writes Q2A and Q2B, two npn13G2 of
+with 'timestep too small' at Q1 in the first femtoseconds of the transient, at ff_hot it stops at
+the package's vcc node 4.78 ns into the run, and at ff_cold it ran 8 minutes without finishing.
+The pulse bench on the schematic core runs at ss_cold. The extraction also writes Q2A and Q2B, two npn13G2 of
 Nx 4, as one device of Nx 8, whatever the drawing: turned a quarter, spaced 1 um apart or with
 their emitters joined on Metal3, the pair came back as one. Written back as two devices of Nx 4 by
 hand, the extracted core ran at ss_cold (FWHM 5.24 ps) but still stopped at ss_hot, 0.27 ns into

@@ -1,4 +1,4 @@
-# device sizes in um: npn13G2 {nx}, mos {W L ng}, rppd {w l count}, cap_cmim {side count}
+# device sizes in um: npn13G2 {nx}, mos {W L ng [count]}, rppd {w l count}, cap_cmim {side count}
 set size {
     Q1A   {npn13G2 8}
     Q1B   {npn13G2 8}
