@@ -114,12 +114,12 @@ its own, right of its devices, for a pmos drain and a series source.
 Extracted core stalls the transient
 -----------------------------------
 
-The core_pulse bench runs on the extracted core at tt, but at ss_cold and ss_hot ngspice stops
-with 'timestep too small' at Q1 in the first femtoseconds of the transient, at ff_hot it stops at
-the package's vcc node 4.78 ns into the run, and at ff_cold it ran 8 minutes without finishing.
-The pulse bench on the schematic core runs at ss_cold. The extraction also writes Q2A and Q2B, two npn13G2 of
-Nx 4, as one device of Nx 8, whatever the drawing: turned a quarter, spaced 1 um apart or with
-their emitters joined on Metal3, the pair came back as one. Written back as two devices of Nx 4 by
-hand, the extracted core ran at ss_cold (FWHM 5.24 ps) but still stopped at ss_hot, 0.27 ns into
-the run. Dropping the 0.5 pF that the extraction puts between the tail and itail did not help. The
-cause is not found yet.
+The core_pulse bench ran on the extracted core at tt, but at ss_cold and ss_hot ngspice stopped
+with 'timestep too small' at Q1 in the first femtoseconds of the transient, and at ff_hot 4.78 ns
+into the run. The extraction writes each gate finger of the tail sink as a device of its own, and
+the sink of 72 devices of 100 um in 10 um fingers came out as 720 devices. In the ss_cold deck the
+stall went away with the same sink written as 72, 144 or 360 devices and came back with 720, with
+or without the extraction's parasitic capacitors. The sink is now 36 devices of 200 um in 40 um
+fingers, which extracts as 180 devices, and the extracted core runs at ss_cold and ss_hot. The
+extraction also writes Q2A and Q2B, two npn13G2 of Nx 4, as one device of Nx 8, whatever the
+drawing. Both forms ran alike in the schematic deck at ss_cold.

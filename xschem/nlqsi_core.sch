@@ -59,9 +59,9 @@ C {devices/lab_pin.sym} 20 800 0 1 {name=l_Q1DB_S lab=vss}
 T {half of q1d, same size as q1} 110 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MT
 l=2u
-w=100u
-ng=10
-m=72
+w=200u
+ng=5
+m=36
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l_MT_D lab=tail}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l_MT_G lab=itail}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l_MT_S lab=vss}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l_MT_B lab=vss}
-T {tail sink, 144 times itail, long for a flat current from 0.15 v} 110 950 0 0 0.2 0.2 {}
+T {tail sink, 144 times itail, long for a flat current from 0.15 v, 40 um fingers: 180 devices once extracted} 110 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MTD
 l=2u
 w=50u
