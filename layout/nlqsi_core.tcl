@@ -8,8 +8,8 @@ set size {
     Q2B   {npn13G2 4}
     Q3A   {npn13G2 8}
     Q3B   {npn13G2 8}
-    MT    {sg13_lv_nmos 200 2 5 36}
-    MTD   {sg13_lv_nmos 50 2 5}
+    MT    {sg13_lv_nmos 200 2 5 29}
+    MTD   {sg13_lv_nmos 40 2 1}
     MPA   {sg13_lv_pmos 20 0.13 2}
     MPA2  {sg13_lv_pmos 40 0.13 4}
     MNA   {sg13_lv_nmos 48 0.13 6}
@@ -84,7 +84,7 @@ set field {
 # npn13G2 spacing, vout bus half length, tail sink columns
 set npn_gap 0.0
 set bus_half 6.0
-set sink_columns 12
+set sink_columns 10
 
 # group origins
 set origin {

@@ -61,7 +61,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MT
 l=2u
 w=200u
 ng=5
-m=36
+m=29
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -69,11 +69,11 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l_MT_D lab=tail}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l_MT_G lab=itail}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l_MT_S lab=vss}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l_MT_B lab=vss}
-T {tail sink, 144 times itail, long for a flat current from 0.15 v, 40 um fingers: 180 devices once extracted} 110 950 0 0 0.2 0.2 {}
+T {tail sink, 145 times itail, long for a flat current from 0.15 v, 40 um fingers: 145 devices once extracted} 110 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MTD
 l=2u
-w=50u
-ng=5
+w=40u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 20 1090 0 1 {name=l_MTD_D lab=itail}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l_MTD_G lab=itail}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l_MTD_S lab=vss}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l_MTD_B lab=vss}
-T {reference diode of the sink} 110 1110 0 0 0.2 0.2 {}
+T {reference diode, one finger of the same 40 um, so narrow-width effects cancel} 110 1110 0 0 0.2 0.2 {}
 T {damping device q2} 480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q2A
 model="npn13G2"
