@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x
 
 .PHONY: all setup netlists benches layout main test signoff delay-slope clean
 
-all: netlists benches
+all: netlists layout benches
 
 netlists: $(NETLISTS)
 
