@@ -1,12 +1,11 @@
 citep q2 rest current, coil current and q2 damping resistance at one select
 .include harness.spice
 
-xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap vtap vbias_drv vbias citep_die
+xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap_gen vtap_buf vbias_drv vbias citep_die
 
-* the buffer's current reaches the core through vlink, and the second point opens rlink
-vlink vbias_drv vbias_link dc 0
-rlink vbias_link vbias 1m
-iforce 0 vbias dc 0
+* the buffer's current reaches the core through vlink, and voffset moves its reference
+voffset vtap_buf vtap_gen dc 0
+vlink vbias_drv vbias dc 0
 
 vvcc vcc_ext 0 dc {vcc}
 vvdd vdd_ext 0 dc {vdd}
@@ -26,19 +25,17 @@ echo "iq1_ma = $&iq1_ma"
 echo "il_ma = $&il_ma"
 set iq2_value = $&iq2
 
-* q2's resistance at its rest current: enable low, buffer off the pin, current forced 2 % apart
-alterparam en_start=0
-alterparam en_level=0
-reset
-alter rlink 1g
-alter iforce dc = $iq2_value
-op
-let vbe_low = v(vbias) - v(xdut.vout)
-set vbe_low_value = $&vbe_low
-alter iforce dc = $iq2_value*1.02
-op
-let vbe_high = v(vbias) - v(xdut.vout)
-let q2_r_ohm = (vbe_high - $vbe_low_value)/(0.02*$iq2_value)
+* q2's resistance at its rest current, from vbe at the rest current and 2 % above it
+* the buffer's reference is swept so that the whole circuit stays in its own operating point.
+* forcing the current with the buffer opened left points that did not converge.
+let ihigh = 1.02*$iq2_value
+set ihigh_value = $&ihigh
+dc voffset -0.5m 3.01m 0.1m
+let vbe = v(vbias) - v(xdut.vout)
+let iq2 = i(vlink)
+meas dc vbe_rest find vbe when iq2=$iq2_value
+meas dc vbe_high find vbe when iq2=$ihigh_value
+let q2_r_ohm = (vbe_high - vbe_rest)/(0.02*$iq2_value)
 echo "q2_r_ohm = $&q2_r_ohm"
 .endc
 .end

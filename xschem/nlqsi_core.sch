@@ -16,6 +16,7 @@ C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vcc_coil}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdr}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vrep}
 T {tank current switch q1} -40 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1A
 model="npn13G2"
@@ -550,3 +551,14 @@ C {devices/lab_pin.sym} 3620 800 0 0 0 {name=l_MNN2_G lab=hold}
 C {devices/lab_pin.sym} 3660 830 0 1 0 {name=l_MNN2_S lab=vss}
 C {devices/lab_pin.sym} 3660 800 0 1 0 {name=l_MNN2_B lab=vss}
 T {aoi, static hold} 3750 790 0 0 0.2 0.2 {}
+T {replica of q2} 4160 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 4200 0 0 0 {name=QR
+model="npn13G2"
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 4220 -30 0 1 {name=l_QR_C lab=vrep}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l_QR_B lab=vrep}
+C {devices/lab_pin.sym} 4220 30 0 1 {name=l_QR_E lab=vout}
+C {devices/lab_pin.sym} 4220 0 0 1 {name=l_QR_S lab=vss}
+T {nx 1 at an eighth of q2's current, same density and self-heating} 4310 -10 0 0 0.2 0.2 {}

@@ -10,39 +10,26 @@ C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vccs}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=ib_gen}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=vbias}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=ok}
-C {devices/opin.sym} -400 240 0 0 {name=p7 lab=vtap}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vrep}
 C {devices/opin.sym} -400 280 0 0 {name=p8 lab=ib_buf}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vddh}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vss}
-T {ptat core} -40 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPTATA
+T {bias} -40 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF
 l=2u
-w=4u
-ng=1
+w=40u
+ng=10
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MPTATA_S lab=vddh}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l_MPTATA_G lab=ptat_gate}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_MPTATA_D lab=ptat_gate}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l_MPTATA_B lab=vddh}
-T {10 ua unit, l 2u for matching} 70 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MPTATB
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l_MPTATB_S lab=vddh}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l_MPTATB_G lab=ptat_gate}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l_MPTATB_D lab=ptat_cascode}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l_MPTATB_B lab=vddh}
-T {same unit as the diode} 490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MCASA
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MREF_D lab=ib_gen}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l_MREF_G lab=ib_gen}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l_MREF_S lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l_MREF_B lab=vss}
+T {ib_gen diode, ten 10 ua units} 70 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MSOURCESINK
 l=2u
 w=4u
 ng=1
@@ -50,166 +37,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -30 0 1 {name=l_MCASA_D lab=ptat_gate}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l_MCASA_G lab=ptat_cascode}
-C {devices/lab_pin.sym} 860 30 0 1 {name=l_MCASA_S lab=ptat_collector}
-C {devices/lab_pin.sym} 860 0 0 1 {name=l_MCASA_B lab=vss}
-T {holds qa collector near its base} 910 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MCASB
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l_MCASB_D lab=ptat_cascode}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l_MCASB_G lab=ptat_cascode}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l_MCASB_S lab=ptat_base}
-C {devices/lab_pin.sym} 1280 0 0 1 {name=l_MCASB_B lab=vss}
-T {twin of the cascode} 1330 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QPTATA1
-model=npn13G2
-spiceprefix=X
-Nx=10
-}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l_QPTATA1_C lab=ptat_collector}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l_QPTATA1_B lab=ptat_base}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l_QPTATA1_E lab=ptat_emitter}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l_QPTATA1_S lab=vss}
-T {nx 10, four apart for a 1:10 ratio} 70 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 200 0 0 {name=QPTATA2
-model=npn13G2
-spiceprefix=X
-Nx=10
-}
-C {devices/lab_pin.sym} 440 170 0 1 {name=l_QPTATA2_C lab=ptat_collector}
-C {devices/lab_pin.sym} 400 200 0 0 {name=l_QPTATA2_B lab=ptat_base}
-C {devices/lab_pin.sym} 440 230 0 1 {name=l_QPTATA2_E lab=ptat_emitter}
-C {devices/lab_pin.sym} 440 200 0 1 {name=l_QPTATA2_S lab=vss}
-T {nx 10, four apart for a 1:10 ratio} 490 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 200 0 0 {name=QPTATA3
-model=npn13G2
-spiceprefix=X
-Nx=10
-}
-C {devices/lab_pin.sym} 860 170 0 1 {name=l_QPTATA3_C lab=ptat_collector}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l_QPTATA3_B lab=ptat_base}
-C {devices/lab_pin.sym} 860 230 0 1 {name=l_QPTATA3_E lab=ptat_emitter}
-C {devices/lab_pin.sym} 860 200 0 1 {name=l_QPTATA3_S lab=vss}
-T {nx 10, four apart for a 1:10 ratio} 910 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1260 200 0 0 {name=QPTATA4
-model=npn13G2
-spiceprefix=X
-Nx=10
-}
-C {devices/lab_pin.sym} 1280 170 0 1 {name=l_QPTATA4_C lab=ptat_collector}
-C {devices/lab_pin.sym} 1240 200 0 0 {name=l_QPTATA4_B lab=ptat_base}
-C {devices/lab_pin.sym} 1280 230 0 1 {name=l_QPTATA4_E lab=ptat_emitter}
-C {devices/lab_pin.sym} 1280 200 0 1 {name=l_QPTATA4_S lab=vss}
-T {nx 10, four apart for a 1:10 ratio} 1330 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QPTATB1
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l_QPTATB1_C lab=ptat_base}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l_QPTATB1_B lab=ptat_base}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l_QPTATB1_E lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l_QPTATB1_S lab=vss}
-T {nx 1, four apart to average area} 70 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 400 0 0 {name=QPTATB2
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 440 370 0 1 {name=l_QPTATB2_C lab=ptat_base}
-C {devices/lab_pin.sym} 400 400 0 0 {name=l_QPTATB2_B lab=ptat_base}
-C {devices/lab_pin.sym} 440 430 0 1 {name=l_QPTATB2_E lab=vss}
-C {devices/lab_pin.sym} 440 400 0 1 {name=l_QPTATB2_S lab=vss}
-T {nx 1, four apart to average area} 490 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 400 0 0 {name=QPTATB3
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 860 370 0 1 {name=l_QPTATB3_C lab=ptat_base}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l_QPTATB3_B lab=ptat_base}
-C {devices/lab_pin.sym} 860 430 0 1 {name=l_QPTATB3_E lab=vss}
-C {devices/lab_pin.sym} 860 400 0 1 {name=l_QPTATB3_S lab=vss}
-T {nx 1, four apart to average area} 910 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1260 400 0 0 {name=QPTATB4
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 1280 370 0 1 {name=l_QPTATB4_C lab=ptat_base}
-C {devices/lab_pin.sym} 1240 400 0 0 {name=l_QPTATB4_B lab=ptat_base}
-C {devices/lab_pin.sym} 1280 430 0 1 {name=l_QPTATB4_E lab=vss}
-C {devices/lab_pin.sym} 1280 400 0 1 {name=l_QPTATB4_S lab=vss}
-T {nx 1, four apart to average area} 1330 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RPTAT
-w=1u
-l=23.3u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l_RPTAT_P lab=ptat_emitter}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l_RPTAT_M lab=vss}
-T {delta vbe over 6.1 k gives 10 ua} 70 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 600 0 0 {name=CWPTAT value=10f m=1}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l_CWPTAT_P lab=ptat_gate}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l_CWPTAT_M lab=vss}
-T {wire load, mirror gate} 490 590 0 0 0.2 0.2 {}
-T {start-up} 1840 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 0 0 0 {name=MSTARTLOAD
-l=10u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1900 -30 0 1 {name=l_MSTARTLOAD_S lab=vddh}
-C {devices/lab_pin.sym} 1860 0 0 0 {name=l_MSTARTLOAD_G lab=vss}
-C {devices/lab_pin.sym} 1900 30 0 1 {name=l_MSTARTLOAD_D lab=startup}
-C {devices/lab_pin.sym} 1900 0 0 1 {name=l_MSTARTLOAD_B lab=vddh}
-T {about 2 ua pull-up} 1950 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=CSTART model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 -30 0 1 {name=l_CSTART_P lab=vddh}
-C {devices/lab_pin.sym} 2300 30 0 1 {name=l_CSTART_M lab=startup}
-T {fires the kick during a fast vddh ramp} 2370 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 0 0 0 {name=MSTARTSENSE
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2740 -30 0 1 {name=l_MSTARTSENSE_D lab=startup}
-C {devices/lab_pin.sym} 2700 0 0 0 {name=l_MSTARTSENSE_G lab=sink_gate}
-C {devices/lab_pin.sym} 2740 30 0 1 {name=l_MSTARTSENSE_S lab=vss}
-C {devices/lab_pin.sym} 2740 0 0 1 {name=l_MSTARTSENSE_B lab=vss}
-T {10 ua when running, beats the pull-up} 2790 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 0 0 0 {name=MSTARTKICK
-l=2u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3160 -30 0 1 {name=l_MSTARTKICK_D lab=ptat_gate}
-C {devices/lab_pin.sym} 3120 0 0 0 {name=l_MSTARTKICK_G lab=startup}
-C {devices/lab_pin.sym} 3160 30 0 1 {name=l_MSTARTKICK_S lab=vss}
-C {devices/lab_pin.sym} 3160 0 0 1 {name=l_MSTARTKICK_B lab=vss}
-T {pulls the mirror on from zero} 3210 -10 0 0 0.2 0.2 {}
-T {ptat copies} 3720 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3760 0 0 0 {name=MSINKCOPY
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l_MSOURCESINK_D lab=source_gate}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l_MSOURCESINK_G lab=ib_gen}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l_MSOURCESINK_S lab=vss}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l_MSOURCESINK_B lab=vss}
+T {one unit for the pmos reference} 490 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MSOURCEREF
 l=2u
 w=4u
 ng=1
@@ -217,51 +50,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3780 -30 0 1 {name=l_MSINKCOPY_S lab=vddh}
-C {devices/lab_pin.sym} 3740 0 0 0 {name=l_MSINKCOPY_G lab=ptat_gate}
-C {devices/lab_pin.sym} 3780 30 0 1 {name=l_MSINKCOPY_D lab=sink_gate}
-C {devices/lab_pin.sym} 3780 0 0 1 {name=l_MSINKCOPY_B lab=vddh}
-T {one unit for the nmos reference} 3830 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4180 0 0 0 {name=MSINKREF
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4200 -30 0 1 {name=l_MSINKREF_D lab=sink_gate}
-C {devices/lab_pin.sym} 4160 0 0 0 {name=l_MSINKREF_G lab=sink_gate}
-C {devices/lab_pin.sym} 4200 30 0 1 {name=l_MSINKREF_S lab=vss}
-C {devices/lab_pin.sym} 4200 0 0 1 {name=l_MSINKREF_B lab=vss}
-T {nmos reference diode at 10 ua} 4250 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 0 0 0 {name=MSTRING
-l=2u
-w=20u
-ng=5
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4620 -30 0 1 {name=l_MSTRING_S lab=vddh}
-C {devices/lab_pin.sym} 4580 0 0 0 {name=l_MSTRING_G lab=ptat_gate}
-C {devices/lab_pin.sym} 4620 30 0 1 {name=l_MSTRING_D lab=ib_gen}
-C {devices/lab_pin.sym} 4620 0 0 1 {name=l_MSTRING_B lab=vddh}
-T {5 units, ptat share of the steps} 4670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5020 0 0 0 {name=MREPLICA
-l=2u
-w=48u
-ng=12
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 5040 -30 0 1 {name=l_MREPLICA_S lab=vddh}
-C {devices/lab_pin.sym} 5000 0 0 0 {name=l_MREPLICA_G lab=ptat_gate}
-C {devices/lab_pin.sym} 5040 30 0 1 {name=l_MREPLICA_D lab=replica}
-C {devices/lab_pin.sym} 5040 0 0 1 {name=l_MREPLICA_B lab=vddh}
-T {12 units, tilts the replica with temperature} 5090 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3760 200 0 0 {name=MBUFFER
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l_MSOURCEREF_S lab=vddh}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l_MSOURCEREF_G lab=source_gate}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l_MSOURCEREF_D lab=source_gate}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l_MSOURCEREF_B lab=vddh}
+T {pmos reference diode at 10 ua} 910 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MBUFFER
 l=2u
 w=4u
 ng=1
@@ -269,12 +63,12 @@ m=2
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3780 170 0 1 {name=l_MBUFFER_S lab=vddh}
-C {devices/lab_pin.sym} 3740 200 0 0 {name=l_MBUFFER_G lab=ptat_gate}
-C {devices/lab_pin.sym} 3780 230 0 1 {name=l_MBUFFER_D lab=ib_buf}
-C {devices/lab_pin.sym} 3780 200 0 1 {name=l_MBUFFER_B lab=vddh}
-T {20 ua for the buffer} 3830 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4180 200 0 0 {name=MSENSEBIAS
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l_MBUFFER_S lab=vddh}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l_MBUFFER_G lab=source_gate}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l_MBUFFER_D lab=ib_buf}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l_MBUFFER_B lab=vddh}
+T {20 ua for the buffer} 1330 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MSENSEBIAS
 l=2u
 w=4u
 ng=1
@@ -282,94 +76,317 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4200 170 0 1 {name=l_MSENSEBIAS_S lab=vddh}
-C {devices/lab_pin.sym} 4160 200 0 0 {name=l_MSENSEBIAS_G lab=ptat_gate}
-C {devices/lab_pin.sym} 4200 230 0 1 {name=l_MSENSEBIAS_D lab=sense_bias}
-C {devices/lab_pin.sym} 4200 200 0 1 {name=l_MSENSEBIAS_B lab=vddh}
-T {10 ua for the detector cascode} 4250 190 0 0 0.2 0.2 {}
-T {replica and tap string} 5600 -260 0 0 0.4 0.4 {}
-T {ib_gen enters at the top of the string, so each step carries a flat share beside the ptat one} 5600 -220 0 0 0.25 0.25 {}
-T {and follows the rppd corner in the same direction as q2's emitter drop.} 5600 -190 0 0 0.25 0.25 {}
-T {qreplica is a single instance on purpose. near half of q2's current density its own emitter drop} 5600 -160 0 0 0.25 0.25 {}
-T {takes up part of q2's, and a second instance would widen the corner spread of the q2 current.} 5600 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 5640 0 0 0 {name=QREPLICA
-model=npn13G2
+C {devices/lab_pin.sym} 20 170 0 1 {name=l_MSENSEBIAS_S lab=vddh}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l_MSENSEBIAS_G lab=source_gate}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l_MSENSEBIAS_D lab=sense_bias}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l_MSENSEBIAS_B lab=vddh}
+T {10 ua for the detector cascode} 70 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=MCASBIAS
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
 spiceprefix=X
-Nx=1
 }
-C {devices/lab_pin.sym} 5660 -30 0 1 {name=l_QREPLICA_C lab=replica}
-C {devices/lab_pin.sym} 5620 0 0 0 {name=l_QREPLICA_B lab=replica}
-C {devices/lab_pin.sym} 5660 30 0 1 {name=l_QREPLICA_E lab=vccs}
-C {devices/lab_pin.sym} 5660 0 0 1 {name=l_QREPLICA_S lab=vss}
-T {nx 1, dense so its re tracks q2} 5710 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6060 0 0 0 {name=RBASE
-w=20u
-l=4.4u
+C {devices/lab_pin.sym} 440 170 0 1 {name=l_MCASBIAS_S lab=vddh}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l_MCASBIAS_G lab=source_gate}
+C {devices/lab_pin.sym} 440 230 0 1 {name=l_MCASBIAS_D lab=cas_gate}
+C {devices/lab_pin.sym} 440 200 0 1 {name=l_MCASBIAS_B lab=vddh}
+T {10 ua into the cascode bias} 490 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MCASTOP
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 170 0 1 {name=l_MCASTOP_D lab=cas_gate}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l_MCASTOP_G lab=cas_gate}
+C {devices/lab_pin.sym} 860 230 0 1 {name=l_MCASTOP_S lab=cas_mid}
+C {devices/lab_pin.sym} 860 200 0 1 {name=l_MCASTOP_B lab=vss}
+T {density of mstringcas} 910 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 200 0 0 {name=MCASBOTTOM
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 170 0 1 {name=l_MCASBOTTOM_D lab=cas_mid}
+C {devices/lab_pin.sym} 1240 200 0 0 {name=l_MCASBOTTOM_G lab=cas_mid}
+C {devices/lab_pin.sym} 1280 230 0 1 {name=l_MCASBOTTOM_S lab=vss}
+C {devices/lab_pin.sym} 1280 200 0 1 {name=l_MCASBOTTOM_B lab=vss}
+T {density of mref, so mstringsink sees its vds} 1330 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 400 0 0 {name=CWIBGEN value=10f m=1}
+C {devices/lab_pin.sym} 0 370 0 1 {name=l_CWIBGEN_P lab=ib_gen}
+C {devices/lab_pin.sym} 0 430 0 1 {name=l_CWIBGEN_M lab=vss}
+T {wire load, nmos gates} 70 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 420 400 0 0 {name=CWSOURCE value=5f m=1}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l_CWSOURCE_P lab=source_gate}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l_CWSOURCE_M lab=vss}
+T {wire load, pmos gates} 490 390 0 0 0.2 0.2 {}
+T {tap string} 1840 -200 0 0 0.4 0.4 {}
+T {the string hangs from vddh and carries a cascoded copy of ib_gen, so each tap sits a flat} 1840 -160 0 0 0.25 0.25 {}
+T {current times rppd below vddh, as the drop across rset does.} 1840 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 0 0 0 {name=MSTRINGSINK
+l=2u
+w=40u
+ng=10
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 -30 0 1 {name=l_MSTRINGSINK_D lab=string_low}
+C {devices/lab_pin.sym} 1860 0 0 0 {name=l_MSTRINGSINK_G lab=ib_gen}
+C {devices/lab_pin.sym} 1900 30 0 1 {name=l_MSTRINGSINK_S lab=vss}
+C {devices/lab_pin.sym} 1900 0 0 1 {name=l_MSTRINGSINK_B lab=vss}
+T {1:1 copy of ib_gen} 1950 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 0 {name=MSTRINGCAS
+l=1u
+w=40u
+ng=10
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l_MSTRINGCAS_D lab=tap0}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l_MSTRINGCAS_G lab=cas_gate}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l_MSTRINGCAS_S lab=string_low}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l_MSTRINGCAS_B lab=vss}
+T {holds the copy at the diode's vds} 2370 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 0 0 0 {name=RBASE
+w=2u
+l=13.6u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 6060 -30 0 1 {name=l_RBASE_P lab=tap3}
-C {devices/lab_pin.sym} 6060 30 0 1 {name=l_RBASE_M lab=replica}
-T {61 ohm, sel 3 over the replica} 6130 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6480 0 0 0 {name=RSTEP32
-w=20u
-l=5.9u
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l_RBASE_P lab=vddh}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l_RBASE_M lab=tap3}
+T {1.8 k, sel 3, nine units} 2790 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3140 0 0 0 {name=RSTEP32
+w=2u
+l=4.35u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 6480 -30 0 1 {name=l_RSTEP32_P lab=tap2}
-C {devices/lab_pin.sym} 6480 30 0 1 {name=l_RSTEP32_M lab=tap3}
-T {80 ohm, sel 3 to sel 2} 6550 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6900 0 0 0 {name=RSTEP21
-w=20u
-l=5.32u
+C {devices/lab_pin.sym} 3140 -30 0 1 {name=l_RSTEP32_P lab=tap3}
+C {devices/lab_pin.sym} 3140 30 0 1 {name=l_RSTEP32_M lab=tap2}
+T {600 ohm, sel 3 to sel 2} 3210 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1880 200 0 0 {name=RSTEP21
+w=2u
+l=5.88u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 6900 -30 0 1 {name=l_RSTEP21_P lab=tap1}
-C {devices/lab_pin.sym} 6900 30 0 1 {name=l_RSTEP21_M lab=tap2}
-T {73 ohm, sel 2 to sel 1} 6970 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5640 200 0 0 {name=RSTEP10
-w=20u
-l=4.82u
+C {devices/lab_pin.sym} 1880 170 0 1 {name=l_RSTEP21_P lab=tap2}
+C {devices/lab_pin.sym} 1880 230 0 1 {name=l_RSTEP21_M lab=tap1}
+T {800 ohm, sel 2 to sel 1} 1950 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RSTEP10
+w=2u
+l=5.88u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 5640 170 0 1 {name=l_RSTEP10_P lab=ib_gen}
-C {devices/lab_pin.sym} 5640 230 0 1 {name=l_RSTEP10_M lab=tap1}
-T {66 ohm, sel 1 to sel 0} 5710 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6060 200 0 0 {name=CWREPLICA value=10f m=1}
-C {devices/lab_pin.sym} 6060 170 0 1 {name=l_CWREPLICA_P lab=replica}
-C {devices/lab_pin.sym} 6060 230 0 1 {name=l_CWREPLICA_M lab=vss}
-T {wire load, replica top} 6130 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6480 200 0 0 {name=CWIBGEN value=5f m=1}
-C {devices/lab_pin.sym} 6480 170 0 1 {name=l_CWIBGEN_P lab=ib_gen}
-C {devices/lab_pin.sym} 6480 230 0 1 {name=l_CWIBGEN_M lab=vss}
-T {wire load, tap} 6550 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6900 200 0 0 {name=CWTAP1 value=5f m=1}
-C {devices/lab_pin.sym} 6900 170 0 1 {name=l_CWTAP1_P lab=tap1}
-C {devices/lab_pin.sym} 6900 230 0 1 {name=l_CWTAP1_M lab=vss}
-T {wire load, tap} 6970 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5640 400 0 0 {name=CWTAP2 value=5f m=1}
-C {devices/lab_pin.sym} 5640 370 0 1 {name=l_CWTAP2_P lab=tap2}
-C {devices/lab_pin.sym} 5640 430 0 1 {name=l_CWTAP2_M lab=vss}
-T {wire load, tap} 5710 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6060 400 0 0 {name=CWTAP3 value=5f m=1}
-C {devices/lab_pin.sym} 6060 370 0 1 {name=l_CWTAP3_P lab=tap3}
-C {devices/lab_pin.sym} 6060 430 0 1 {name=l_CWTAP3_M lab=vss}
-T {wire load, tap} 6130 390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2300 170 0 1 {name=l_RSTEP10_P lab=tap1}
+C {devices/lab_pin.sym} 2300 230 0 1 {name=l_RSTEP10_M lab=tap0}
+T {800 ohm, sel 1 to sel 0} 2370 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2720 200 0 0 {name=CWTAP0 value=5f m=1}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l_CWTAP0_P lab=tap0}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l_CWTAP0_M lab=vss}
+T {wire load, tap} 2790 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3140 200 0 0 {name=CWTAP1 value=5f m=1}
+C {devices/lab_pin.sym} 3140 170 0 1 {name=l_CWTAP1_P lab=tap1}
+C {devices/lab_pin.sym} 3140 230 0 1 {name=l_CWTAP1_M lab=vss}
+T {wire load, tap} 3210 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1880 400 0 0 {name=CWTAP2 value=5f m=1}
+C {devices/lab_pin.sym} 1880 370 0 1 {name=l_CWTAP2_P lab=tap2}
+C {devices/lab_pin.sym} 1880 430 0 1 {name=l_CWTAP2_M lab=vss}
+T {wire load, tap} 1950 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 400 0 0 {name=CWTAP3 value=5f m=1}
+C {devices/lab_pin.sym} 2300 370 0 1 {name=l_CWTAP3_P lab=tap3}
+C {devices/lab_pin.sym} 2300 430 0 1 {name=l_CWTAP3_M lab=vss}
+T {wire load, tap} 2370 390 0 0 0.2 0.2 {}
+T {replica current} 3720 -200 0 0 0.4 0.4 {}
+T {the loop holds the drop across rset equal to the picked tap's drop, so the replica carries} 3720 -160 0 0 0.25 0.25 {}
+T {ib_gen times an rppd ratio, and q2 eight times that at the replica's density.} 3720 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 3760 0 0 0 {name=RSET
+w=10u
+l=12.6u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 3760 -30 0 1 {name=l_RSET_P lab=vddh}
+C {devices/lab_pin.sym} 3760 30 0 1 {name=l_RSET_M lab=set_source}
+T {320 ohm, 1.25 ma at sel 0} 3830 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4180 0 0 0 {name=MFEED
+l=0.5u
+w=200u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4200 -30 0 1 {name=l_MFEED_S lab=set_source}
+C {devices/lab_pin.sym} 4160 0 0 0 {name=l_MFEED_G lab=set_gate}
+C {devices/lab_pin.sym} 4200 30 0 1 {name=l_MFEED_D lab=vrep}
+C {devices/lab_pin.sym} 4200 0 0 1 {name=l_MFEED_B lab=vddh}
+T {wide, 0.7 v to the replica at ss cold} 4250 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 0 0 0 {name=MTAILSET
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 -30 0 1 {name=l_MTAILSET_D lab=set_tail}
+C {devices/lab_pin.sym} 4580 0 0 0 {name=l_MTAILSET_G lab=ib_gen}
+C {devices/lab_pin.sym} 4620 30 0 1 {name=l_MTAILSET_S lab=vss}
+C {devices/lab_pin.sym} 4620 0 0 1 {name=l_MTAILSET_B lab=vss}
+T {20 ua tail} 4670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5020 0 0 0 {name=MINSOURCE
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5040 -30 0 1 {name=l_MINSOURCE_D lab=set_load}
+C {devices/lab_pin.sym} 5000 0 0 0 {name=l_MINSOURCE_G lab=set_source}
+C {devices/lab_pin.sym} 5040 30 0 1 {name=l_MINSOURCE_S lab=set_tail}
+C {devices/lab_pin.sym} 5040 0 0 1 {name=l_MINSOURCE_B lab=vss}
+T {input pair, sense side} 5090 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5440 0 0 0 {name=MINTAP
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5460 -30 0 1 {name=l_MINTAP_D lab=set_stage1}
+C {devices/lab_pin.sym} 5420 0 0 0 {name=l_MINTAP_G lab=vtap}
+C {devices/lab_pin.sym} 5460 30 0 1 {name=l_MINTAP_S lab=set_tail}
+C {devices/lab_pin.sym} 5460 0 0 1 {name=l_MINTAP_B lab=vss}
+T {input pair, tap side} 5510 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3760 200 0 0 {name=MLOADSOURCE
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3780 170 0 1 {name=l_MLOADSOURCE_S lab=vddh}
+C {devices/lab_pin.sym} 3740 200 0 0 {name=l_MLOADSOURCE_G lab=set_load}
+C {devices/lab_pin.sym} 3780 230 0 1 {name=l_MLOADSOURCE_D lab=set_load}
+C {devices/lab_pin.sym} 3780 200 0 1 {name=l_MLOADSOURCE_B lab=vddh}
+T {mirror load diode} 3830 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4180 200 0 0 {name=MLOADTAP
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4200 170 0 1 {name=l_MLOADTAP_S lab=vddh}
+C {devices/lab_pin.sym} 4160 200 0 0 {name=l_MLOADTAP_G lab=set_load}
+C {devices/lab_pin.sym} 4200 230 0 1 {name=l_MLOADTAP_D lab=set_stage1}
+C {devices/lab_pin.sym} 4200 200 0 1 {name=l_MLOADTAP_B lab=vddh}
+T {mirror load} 4250 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 200 0 0 {name=MSECOND
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4620 170 0 1 {name=l_MSECOND_S lab=vddh}
+C {devices/lab_pin.sym} 4580 200 0 0 {name=l_MSECOND_G lab=set_stage1}
+C {devices/lab_pin.sym} 4620 230 0 1 {name=l_MSECOND_D lab=set_gate}
+C {devices/lab_pin.sym} 4620 200 0 1 {name=l_MSECOND_B lab=vddh}
+T {load density, no systematic offset} 4670 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5020 200 0 0 {name=MSECONDSINK
+l=2u
+w=20u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5040 170 0 1 {name=l_MSECONDSINK_D lab=set_gate}
+C {devices/lab_pin.sym} 5000 200 0 0 {name=l_MSECONDSINK_G lab=ib_gen}
+C {devices/lab_pin.sym} 5040 230 0 1 {name=l_MSECONDSINK_S lab=vss}
+C {devices/lab_pin.sym} 5040 200 0 1 {name=l_MSECONDSINK_B lab=vss}
+T {50 ua second stage} 5090 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5440 200 0 0 {name=RZEROSET
+w=0.5u
+l=4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 5440 170 0 1 {name=l_RZEROSET_P lab=set_stage1}
+C {devices/lab_pin.sym} 5440 230 0 1 {name=l_RZEROSET_M lab=set_miller}
+T {nulling resistor} 5510 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3760 400 0 0 {name=CMILLERSET model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3760 370 0 1 {name=l_CMILLERSET_P lab=set_miller}
+C {devices/lab_pin.sym} 3760 430 0 1 {name=l_CMILLERSET_M lab=set_gate}
+T {0.5 pf miller} 3830 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4180 400 0 0 {name=CWSET value=10f m=1}
+C {devices/lab_pin.sym} 4180 370 0 1 {name=l_CWSET_P lab=set_gate}
+C {devices/lab_pin.sym} 4180 430 0 1 {name=l_CWSET_M lab=vss}
+T {wire load, feed gate} 4250 390 0 0 0.2 0.2 {}
+T {replica decoupling} 5980 -200 0 0 0.4 0.4 {}
+T {an eighth of the core's vbias decoupling, so vrep rides vout the way vbias does and the buffer} 5980 -160 0 0 0.25 0.25 {}
+T {sees almost no difference between its inputs over a pulse.} 5980 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 6020 0 0 0 {name=CREPLICA model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 -30 0 1 {name=l_CREPLICA_P lab=vrep}
+C {devices/lab_pin.sym} 6020 30 0 1 {name=l_CREPLICA_M lab=vccs}
+T {0.25 pf, an eighth of cbl} 6090 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6440 0 0 0 {name=RREPLICADEQ
+w=6.25u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 6440 -30 0 1 {name=l_RREPLICADEQ_P lab=vrep}
+C {devices/lab_pin.sym} 6440 30 0 1 {name=l_RREPLICADEQ_M lab=vrep_deq}
+T {32 ohm, eight times rbd} 6510 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6860 0 0 0 {name=CREPLICADEQ model=cap_cmim w=41u l=41u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6860 -30 0 1 {name=l_CREPLICADEQ_P lab=vrep_deq}
+C {devices/lab_pin.sym} 6860 30 0 1 {name=l_CREPLICADEQ_M lab=vccs}
+T {2.5 pf, an eighth of cbd} 6930 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6020 200 0 0 {name=CWREP value=20f m=1}
+C {devices/lab_pin.sym} 6020 170 0 1 {name=l_CWREP_P lab=vrep}
+C {devices/lab_pin.sym} 6020 230 0 1 {name=l_CWREP_M lab=vss}
+T {wire load, vrep to core and buffer} 6090 190 0 0 0.2 0.2 {}
 T {tap mux} 7480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7520 0 0 0 {name=MPASSN0
 l=0.45u
@@ -379,7 +396,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 7540 -30 0 1 {name=l_MPASSN0_D lab=ib_gen}
+C {devices/lab_pin.sym} 7540 -30 0 1 {name=l_MPASSN0_D lab=tap0}
 C {devices/lab_pin.sym} 7500 0 0 0 {name=l_MPASSN0_G lab=pick0}
 C {devices/lab_pin.sym} 7540 30 0 1 {name=l_MPASSN0_S lab=vtap}
 C {devices/lab_pin.sym} 7540 0 0 1 {name=l_MPASSN0_B lab=vss}
@@ -394,9 +411,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 7960 -30 0 1 {name=l_MPASSP0_S lab=vtap}
 C {devices/lab_pin.sym} 7920 0 0 0 {name=l_MPASSP0_G lab=pick0_bar}
-C {devices/lab_pin.sym} 7960 30 0 1 {name=l_MPASSP0_D lab=ib_gen}
+C {devices/lab_pin.sym} 7960 30 0 1 {name=l_MPASSP0_D lab=tap0}
 C {devices/lab_pin.sym} 7960 0 0 1 {name=l_MPASSP0_B lab=vddh}
-T {main path, tap sits near 2 v} 8010 -10 0 0 0.2 0.2 {}
+T {main path, taps sit near vddh} 8010 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8360 0 0 0 {name=MPASSN1
 l=0.45u
 w=4u
@@ -422,7 +439,7 @@ C {devices/lab_pin.sym} 8800 -30 0 1 {name=l_MPASSP1_S lab=vtap}
 C {devices/lab_pin.sym} 8760 0 0 0 {name=l_MPASSP1_G lab=pick1_bar}
 C {devices/lab_pin.sym} 8800 30 0 1 {name=l_MPASSP1_D lab=tap1}
 C {devices/lab_pin.sym} 8800 0 0 1 {name=l_MPASSP1_B lab=vddh}
-T {main path, tap sits near 2 v} 8850 -10 0 0 0.2 0.2 {}
+T {main path, taps sit near vddh} 8850 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7520 200 0 0 {name=MPASSN2
 l=0.45u
 w=4u
@@ -448,7 +465,7 @@ C {devices/lab_pin.sym} 7960 170 0 1 {name=l_MPASSP2_S lab=vtap}
 C {devices/lab_pin.sym} 7920 200 0 0 {name=l_MPASSP2_G lab=pick2_bar}
 C {devices/lab_pin.sym} 7960 230 0 1 {name=l_MPASSP2_D lab=tap2}
 C {devices/lab_pin.sym} 7960 200 0 1 {name=l_MPASSP2_B lab=vddh}
-T {main path, tap sits near 2 v} 8010 190 0 0 0.2 0.2 {}
+T {main path, taps sit near vddh} 8010 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8360 200 0 0 {name=MPASSN3
 l=0.45u
 w=4u
@@ -474,15 +491,15 @@ C {devices/lab_pin.sym} 8800 170 0 1 {name=l_MPASSP3_S lab=vtap}
 C {devices/lab_pin.sym} 8760 200 0 0 {name=l_MPASSP3_G lab=pick3_bar}
 C {devices/lab_pin.sym} 8800 230 0 1 {name=l_MPASSP3_D lab=tap3}
 C {devices/lab_pin.sym} 8800 200 0 1 {name=l_MPASSP3_B lab=vddh}
-T {main path, tap sits near 2 v} 8850 190 0 0 0.2 0.2 {}
+T {main path, taps sit near vddh} 8850 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 7520 400 0 0 {name=CTAPFILTER model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 7520 370 0 1 {name=l_CTAPFILTER_P lab=vtap}
-C {devices/lab_pin.sym} 7520 430 0 1 {name=l_CTAPFILTER_M lab=vccs}
-T {2 pf, vtap follows vcc ripple} 7590 390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 7520 430 0 1 {name=l_CTAPFILTER_M lab=vddh}
+T {2 pf, vtap follows vddh} 7590 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 7940 400 0 0 {name=CWVTAP value=20f m=1}
 C {devices/lab_pin.sym} 7940 370 0 1 {name=l_CWVTAP_P lab=vtap}
 C {devices/lab_pin.sym} 7940 430 0 1 {name=l_CWVTAP_M lab=vss}
-T {wire load, vtap to buffer} 8010 390 0 0 0.2 0.2 {}
+T {wire load, vtap to the loop} 8010 390 0 0 0.2 0.2 {}
 T {level shifters} 9360 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 9400 0 0 0 {name=MINSEL1N
 l=0.13u
@@ -1115,7 +1132,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 13180 370 0 1 {name=l_MTHRESHOLD_D lab=valid_high}
-C {devices/lab_pin.sym} 13140 400 0 0 {name=l_MTHRESHOLD_G lab=sink_gate}
+C {devices/lab_pin.sym} 13140 400 0 0 {name=l_MTHRESHOLD_G lab=ib_gen}
 C {devices/lab_pin.sym} 13180 430 0 1 {name=l_MTHRESHOLD_S lab=vss}
 C {devices/lab_pin.sym} 13180 400 0 1 {name=l_MTHRESHOLD_B lab=vss}
 T {half unit, 5 ua threshold} 13230 390 0 0 0.2 0.2 {}
