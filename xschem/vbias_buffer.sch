@@ -17,7 +17,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MBIAS
 l=2u
 w=4u
 ng=1
-m=1
+m=5
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MBIAS_D lab=ib_buf}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_MBIAS_G lab=ib_buf}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l_MBIAS_S lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l_MBIAS_B lab=vss}
-T {20 ua diode} 70 -10 0 0 0.2 0.2 {}
+T {100 ua diode, five 20 ua units} 70 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MTAIL
 l=2u
 w=4u

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l_MREF_B lab=vss}
 T {ib_gen diode, ten 10 ua units} 70 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MSOURCESINK
 l=2u
-w=4u
+w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -41,10 +41,10 @@ C {devices/lab_pin.sym} 440 -30 0 1 {name=l_MSOURCESINK_D lab=source_gate}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l_MSOURCESINK_G lab=ib_gen}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l_MSOURCESINK_S lab=vss}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l_MSOURCESINK_B lab=vss}
-T {one unit for the pmos reference} 490 -10 0 0 0.2 0.2 {}
+T {50 ua, pmos gates charged fast at start-up} 490 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MSOURCEREF
 l=2u
-w=4u
+w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} 860 -30 0 1 {name=l_MSOURCEREF_S lab=vddh}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l_MSOURCEREF_G lab=source_gate}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l_MSOURCEREF_D lab=source_gate}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l_MSOURCEREF_B lab=vddh}
-T {pmos reference diode at 10 ua} 910 -10 0 0 0.2 0.2 {}
+T {pmos reference diode, five 10 ua units} 910 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MBUFFER
 l=2u
 w=4u
 ng=1
-m=2
+m=10
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l_MBUFFER_S lab=vddh}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l_MBUFFER_G lab=source_gate}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l_MBUFFER_D lab=ib_buf}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l_MBUFFER_B lab=vddh}
-T {20 ua for the buffer} 1330 -10 0 0 0.2 0.2 {}
+T {100 ua, the buffer's bias gates charge in a few ns} 1330 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MSENSEBIAS
 l=2u
 w=4u
@@ -263,8 +263,8 @@ C {devices/lab_pin.sym} 4620 30 0 1 {name=l_MTAILSET_S lab=vss}
 C {devices/lab_pin.sym} 4620 0 0 1 {name=l_MTAILSET_B lab=vss}
 T {20 ua tail} 4670 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5020 0 0 0 {name=MINSOURCE
-l=2u
-w=40u
+l=1u
+w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -276,8 +276,8 @@ C {devices/lab_pin.sym} 5040 30 0 1 {name=l_MINSOURCE_S lab=set_tail}
 C {devices/lab_pin.sym} 5040 0 0 1 {name=l_MINSOURCE_B lab=vss}
 T {input pair, sense side} 5090 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5440 0 0 0 {name=MINTAP
-l=2u
-w=40u
+l=1u
+w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -289,8 +289,8 @@ C {devices/lab_pin.sym} 5460 30 0 1 {name=l_MINTAP_S lab=set_tail}
 C {devices/lab_pin.sym} 5460 0 0 1 {name=l_MINTAP_B lab=vss}
 T {input pair, tap side} 5510 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3760 200 0 0 {name=MLOADSOURCE
-l=2u
-w=8u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -300,10 +300,10 @@ C {devices/lab_pin.sym} 3780 170 0 1 {name=l_MLOADSOURCE_S lab=vddh}
 C {devices/lab_pin.sym} 3740 200 0 0 {name=l_MLOADSOURCE_G lab=set_load}
 C {devices/lab_pin.sym} 3780 230 0 1 {name=l_MLOADSOURCE_D lab=set_load}
 C {devices/lab_pin.sym} 3780 200 0 1 {name=l_MLOADSOURCE_B lab=vddh}
-T {mirror load diode} 3830 190 0 0 0.2 0.2 {}
+T {small, mirror pole far above the crossover} 3830 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4180 200 0 0 {name=MLOADTAP
-l=2u
-w=8u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 4200 230 0 1 {name=l_MLOADTAP_D lab=set_stage1}
 C {devices/lab_pin.sym} 4200 200 0 1 {name=l_MLOADTAP_B lab=vddh}
 T {mirror load} 4250 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4600 200 0 0 {name=MSECOND
-l=2u
+l=1u
 w=40u
 ng=1
 m=1
@@ -329,7 +329,7 @@ C {devices/lab_pin.sym} 4620 200 0 1 {name=l_MSECOND_B lab=vddh}
 T {load density, no systematic offset} 4670 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5020 200 0 0 {name=MSECONDSINK
 l=2u
-w=20u
+w=40u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -339,7 +339,7 @@ C {devices/lab_pin.sym} 5040 170 0 1 {name=l_MSECONDSINK_D lab=set_gate}
 C {devices/lab_pin.sym} 5000 200 0 0 {name=l_MSECONDSINK_G lab=ib_gen}
 C {devices/lab_pin.sym} 5040 230 0 1 {name=l_MSECONDSINK_S lab=vss}
 C {devices/lab_pin.sym} 5040 200 0 1 {name=l_MSECONDSINK_B lab=vss}
-T {50 ua second stage} 5090 190 0 0 0.2 0.2 {}
+T {100 ua, second pole above 3 times the crossover} 5090 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5440 200 0 0 {name=RZEROSET
 w=0.5u
 l=4u
