@@ -18,27 +18,62 @@ vvcc vcc_ext 0 dc {vcc}
 vvdd vdd_ext 0 dc {vdd}
 vvddh vddh_ext 0 dc {vddh}
 
-* the offset is swept 40 mV either side of each setting. vbias - vcc is read at the setting,
-* and vbe(q2) where the buffer's current equals the design current, in the same sample.
-* forcing the design current with the buffer opened left points that did not converge.
+* vbias - vcc is read at each setting of the offset, and vbe(q2) where the buffer's current equals
+* the design current, in the same sample, from a sweep of the offset that starts at the setting
+* and ends 3 mV past the estimated crossing. each analysis starts from a reset at the setting,
+* because an operating point 30 mV away, or one that follows another analysis, fails at the cold
+* corners. forcing the design current with the buffer opened left points that did not converge
+* either.
 .control
 set offsets = ( 0 10m )
 set margins = ( )
 set tank_margins = ( )
 foreach offset $offsets
-  let low = $offset - 40m
-  let high = $offset + 40.01m
-  set low_value = $&low
-  set high_value = $&high
-  dc voffset $low_value $high_value 1m
-  let bias = v(vbias) - v(vcc)
-  let vbe = v(vbias) - v(xdut.vout)
+
+  * two steps up from the setting give the current there and the local slope
+  reset
+  let probe_stop = $offset + 2.01m
+  set probe_stop_value = $&probe_stop
+  dc voffset $offset $probe_stop_value 1m
+  let bias = v(vbias)[0] - v(vcc)[0]
+  let tank = v(xdut.vout)[0] - v(vcc)[0]
   let iq2 = v(vbias_drv) - v(vbias)
-  meas dc vbe_design find vbe when iq2=$&iforce_design
-  let margin = (bias[40] - vbe_design)*1e3
-  let tank_margin = margin - (v(xdut.vout)[40] - v(vcc)[40])*1e3
-  set margins = ( $margins $&margin )
-  set tank_margins = ( $tank_margins $&tank_margin )
+  let shift = 1m*iq2[0]/(iq2[1] - iq2[0])*ln(iforce_design/iq2[0])
+  set bias_value = $&bias
+  set tank_value = $&tank
+  if shift > 0
+    let stop = $offset + shift + 3m
+    let step = 0.5m
+  else
+    let stop = $offset + shift - 3m
+    let step = -0.5m
+  end
+  set stop_value = $&stop
+  set step_value = $&step
+
+  reset
+  dc voffset $offset $stop_value $step_value
+
+  * vbe where the current crosses the design current, between the two points around it
+  let vbe = v(vbias) - v(xdut.vout)
+  let gap = v(vbias_drv) - v(vbias) - iforce_design
+  let last = length(gap) - 1
+  let k = 0
+  while k < last
+    if gap[k]*gap[k+1] <= 0
+      break
+    end
+    let k = k + 1
+  end
+  if k < last
+    let vbe_design = vbe[k] - gap[k]*(vbe[k+1] - vbe[k])/(gap[k+1] - gap[k])
+    let margin = ($bias_value - vbe_design)*1e3
+    let tank_margin = margin - $tank_value*1e3
+    set margins = ( $margins $&margin )
+    set tank_margins = ( $tank_margins $&tank_margin )
+  else
+    echo "vbias_mc: the sweep from $offset to $stop_value does not reach the design current"
+  end
 end
 
 echo "margin_mv = $margins[1]"

@@ -5,18 +5,18 @@ Every row of the specification that is not met yet is listed here with each atte
 the figure that the attempt reached and the run that measured it. The row stays in
 signoff/pending until it is met. Figures are from the schematic netlists.
 
-select_ratio
-------------
+fwhm
+----
 
-The peak at sel 3 must be at least 1.25 times the peak at sel 0 at every corner.
+The output pulse FWHM must be 10 ps or less with a 1 GHz trigger at every corner and select.
 
-1. Q2 rest currents of 5 mA (sel 3) and 9 mA (sel 0) from the PTAT tap string, with Q1 at about
-   21 mA and Q2 as two Nx 4 devices. A testbench of the core alone with an ideal vbias source, used while
-   sizing the core and not kept, reached 1.27 to 1.31 at every corner. The whole circuit reached 1.17 to 1.28 (1.167 at ss_hot) in the select
-   bench of the sign-off run. The whole circuit loses ratio because the real buffer and generator
-   hold Q2's current through the pulse less stiffly than the ideal source, so Q2 damps the first
-   quarter-cycle less at sel 0. The levers left are a larger current span (Q2 at 4 mA at sel 3
-   leaves more coil current) and a stiffer vbias at the pulse frequency (the de-Q network on vbias).
+1. Q2 held at its design rest current of 10 mA at sel 0 on every trigger, by the replica on vout.
+   The sign-off run quoted in the README gave 10.51 ps at ss_hot and sel 0, 8.73 ps at ss_hot and
+   sel 1 and 3.99 to 7.61 ps in the other 18 runs, on the schematic. The pulse bench on the
+   netlists before this change, whose Q2 current sank in the train, gave 8.36 ps at ss_hot and
+   sel 0. At
+   ss_hot the pulse is small (51 mV at sel 0) and slow, and interpolating between sel 1 and sel 0
+   puts 10 ps near 9.3 mA of Q2 current. The levers are those of peak_with_ripple below.
 
 supply_step
 -----------
@@ -42,3 +42,27 @@ Pulses must be within 10 % of their settled peak 100 ns after the supplies are v
    103.0 ns at ss_cold. The vbias loop is the last to settle, because the PTAT core and the
    replica mirror load the generator's start-up and Q2's current overshoots when the buffer's loop
    first closes. The next attempt speeds the generator's PTAT start-up.
+2. The Vbias generator moved to a replica on vout fed with a flat current, and the buffer's and
+   detector's biases now charge in a few nanoseconds once ib_gen arrives. The sign-off run quoted
+   in the README gave 68.9 ns at ff_hot, 74.0 ns at tt, 86.1 ns at ss_hot, 103.9 ns at ff_cold and
+   106.0 ns at ss_cold on the schematic. vbias is valid and the first pulse comes 58 to 72 ns after
+   the supplies (68 to 82 ns into the run), but the peak then keeps rising for 30 to 45 ns at
+   ss_cold and ff_cold. It follows the bias of the tail sink (itail, on a
+   gate of about 14000 um2 charged by 200 uA) and of Q3 (vq3, on 10 pF charged by 80 uA), both fed
+   from the bias mirror's PMOS gate, which itself takes about 50 ns to slew. The next attempt
+   charges those two nodes faster, in the bias mirror and the core.
+
+peak_with_ripple
+----------------
+
+The output peak at the lowest select must be at least 80 mV with 50 mV peak-to-peak of 100 MHz
+ripple on vcc at every corner.
+
+1. Q2 held at its design rest current of 10 mA at sel 0 on every trigger, by the replica on vout.
+   The sign-off run quoted in the README gave 63.3 mV at ss_cold and 51.4 mV at ss_hot on the
+   schematic, and 92.9 to 118.5 mV at the other corners. Before the replica moved, Q2's current sank
+   by 28 % in a settled 1 GHz train at tt (q2_train), which raised the sel 0 peak. The select bench
+   on the netlists before this change read 81.5 mV at ss_cold and 61.3 mV at ss_hot at sel 0, on
+   the same core. The levers left
+   are a lower design current at sel 0, which costs select ratio and damping, and more coil current
+   from the tail sink.

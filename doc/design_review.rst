@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. Each finding below names the case that failed, the change made to the plan and, as built, the
-testbench or run that covers it. A second review of the plan added the cases R1 to R4. No limit of the
-specification was eased for any finding. Figures are from the sign-off run quoted in the README,
+testbench or run that covers it. A second review of the plan added the cases R1 to R4, and a review
+of the Vbias generator's replica added R5 and R6. No limit of the specification was eased for any
+finding. Figures are from the sign-off run quoted in the README,
 on the schematic netlists.
 
 Findings
@@ -26,17 +27,16 @@ Findings
        65 mV with the coil and load losses.
      - Q1 carries about 21 mA (two Nx 10 devices at 1:20 from the reference diode), and the kick is
        budgeted as I_L Z0 times the losses, with the tank capacitance taken from the devices.
-     - q2_rest prints iq1_ma, iq2_ma and il_ma at each select (row coil_current, 12.1 mA or more
-       where the operating point converged). ripple at sel 0 at every corner (row peak_with_ripple,
-       89.6 mV at ff_cold).
+     - q2_rest prints iq1_ma, iq2_ma and il_ma at each select (row coil_current, 16.6 mA or more).
+       ripple at sel 0 at every corner (row peak_with_ripple, open at 51.4 mV at ss_hot).
    * - DR2
      - serious
      - Fixed-millivolt taps cannot give 5 to 9 mA in a damping Q2, and make the current follow
        exp(m/VT), 2.8 times more at -40 C than at 85 C.
-     - The selects are Q2 rest currents. The tap string carries a PTAT current (delta VBE over rppd)
-       above a replica diode on the core's vcc, so each step tracks VT. Q2 is two Nx 10 devices.
-     - q2_rest at every corner and select (rows q2_current_sel0, 7.79 to 10.17 mA, q2_current_sel3,
-       4.33 to 5.63 mA, q2_damping, 11.65 ohm or less). pulse at every select (row ringing, 15.9 %
+     - The selects are Q2 rest currents, set as currents at matched density (R6). Q2 is two Nx 4
+       devices.
+     - q2_rest at every corner and select (rows q2_current_sel0, 9.80 to 10.27 mA, q2_current_sel3,
+       4.41 to 4.57 mA, q2_damping, 11.59 ohm or less). pulse at every select (row ringing, 14.4 %
        or less).
    * - DR3
      - serious
@@ -44,7 +44,7 @@ Findings
        edge by 4 ps, and a plain inverter chain adds 4 ps more with the same sign.
      - The first stage is biased from a replica inverter. The chain mixes current-starved stages,
        whose delay rises with vdd, with plain stages, whose delay falls.
-     - supply_step at every corner (row supply_step, open at 6.16 ps at ss_cold). `make delay-slope`
+     - supply_step at every corner (row supply_step, open at 9.97 ps at ss_cold). `make delay-slope`
        sweeps the receiver's delay against vdd at each corner and records the slope in
        doc/delay_slope.txt (-0.002 to 0.029 ps/mV, row delay_slope).
    * - DR4
@@ -58,23 +58,25 @@ Findings
      - moderate
      - A margin computed from VT ln(IC/I) reads a true error scaled by VT/(VT + IC R_E), so a true
        sigma of 14 mV would read 7 mV.
-     - vbias_mc measures VBE(Q2) at the design current in the same mismatch sample, from a second
-       operating point with enable low, the buffer opened and the current forced into vbias.
-     - vbias_mc reads a 10 mV source in series with vtap (row vbias_offset_read, at sel 0 and 3,
-       9.965 to 9.975 mV where the operating point converged).
+     - vbias_mc measures VBE(Q2) at the design current in the same mismatch sample, from a sweep of
+       an offset in series with vtap, where the buffer's current equals the design current.
+     - vbias_mc reads a 10 mV source in series with vtap (row vbias_offset_read). With vbias on the
+       replica it reads 11.11 to 12.97 mV, the offset times 1 + 1.26 ohm / r_Q2, because Q2's
+       extra current lifts vout through the coil. Referred to vout it reads 9.95 to 9.97 mV. The
+       row is open.
    * - DR6
      - moderate
      - Switching the select inside one run and measuring within 3 ns leaves about 21 mV of the step
        on vbias, so the ratio reads low.
      - Each select of the select deck starts from its own operating point (alterparam and reset).
-     - select at every corner (row select_ratio, open at 1.167 at ss_hot).
+     - select at every corner (row select_ratio, 1.379 at ff_hot).
    * - DR7
      - moderate
      - If Q1 cuts its current while Q2 is still off, at power-up or at enable, the kick is
        I_Q1 Z0, about 0.6 V, and Q1 sees 1.7 V.
      - The last driver holds Q1 off while hold is high. hold is high while en is low or the vbias
        detector's ok is low.
-     - startup at every corner (row vce_startup, 1.555 V at ff_cold).
+     - startup at every corner (row vce_startup, 1.568 V at ss_cold).
    * - DR8
      - moderate
      - 100 pF of cap_cmim cannot sit under the coil port, and the return path it implies was in no
@@ -82,7 +84,7 @@ Findings
      - About 5 pF sits at the coil's vcc end and the 100 pF bank with its damping rppd lies behind
        it. The tank model carries 10 pH of return path.
      - pulse and ripple at ff_cold with the return path in spice/tank_coupler.spice (row vce,
-       1.49 V or less).
+       1.35 V or less).
    * - R1
      - serious
      - Nothing detected that vbias is valid, so with vddh ramping slowly Q1 switches from about
@@ -90,14 +92,14 @@ Findings
        1.6 V.
      - vbias_gen holds a detector of Vbias - Vcc whose output ok is low by default and while vddh
        is absent. trigger_rx holds hold high, and so Q1 off, until ok rises.
-     - startup_slow, vddh ramping last over 300 ns (row vce_startup_slow, 1.33 V at ff_cold).
+     - startup_slow, vddh ramping last over 300 ns (row vce_startup_slow, 1.36 V at ss_cold).
    * - R2
      - serious
      - With en low Q2's rest current flows from vbias through the coil into vcc, and a regulator
        that only sources lets vcc rise past the collector-emitter limit.
      - The core holds a bleed sink on vcc, on while hold is high, larger than Q2's largest rest
        current.
-     - vcc_sink, enable low at sel 0 (row vcc_draw, 12.8 mA drawn at ff_cold).
+     - vcc_sink, enable low at sel 0 (row vcc_draw, 12.2 mA drawn at ff_hot).
    * - R3
      - moderate
      - A stopped trigger leaves the receiver at its own threshold, where a 20 mV vdd step or noise
@@ -105,7 +107,7 @@ Findings
      - The first stage's bias is offset from its threshold so that a stopped trigger parks cut low,
        with Q1 on.
      - idle, whole circuit with the trigger stopped and a 20 mV vdd step (row idle_no_pulse,
-       3.1 mV).
+       3.3 mV).
    * - R4
      - moderate
      - The rows that the specification holds on extracted transistors can pass on the schematic
@@ -114,3 +116,26 @@ Findings
        Once drawn it gets a configuration of kind analog, and the pulse, ripple and supply_step
        benches simulate its extracted netlist.
      - none yet
+   * - R5
+     - serious
+     - vbias follows vout through Q2 within about 70 ps, so Q2's current at each cut is the buffer's
+       output current, which the buffer sets so that the mean of vbias equals vtap on a sense of
+       vcc. The coil's 1.26 ohm moves vout by about -20 mV while Q1 conducts and +10 mV while it
+       is off, so the mean of vout - vcc, and with it Q2's rest current, follows the trigger's duty
+       and history. q2_train on the netlists before this change read 9.87 mA at rest and 7.09 mA on
+       a settled 1 GHz train at tt.
+     - The replica Qr (npn13G2 Nx 1) sits in the core with its emitter on vout and its base and
+       collector on vrep. The buffer holds vbias at vrep, and vrep carries an eighth of the core's
+       vbias decoupling, so both inputs ride vout alike and the buffer averages without rectifying.
+     - q2_train, rest against the last two of 20 periods at 1 GHz (row q2_drift, -0.12 to +0.01 %).
+   * - R6
+     - serious
+     - A PTAT current into the replica and PTAT tap voltages leave Q2's emitter drop (about 28 mV at
+       10 mA) matched by nothing, so Q2's rest currents move 18 % or more over the corners and the
+       select ratio fails at ss.
+     - Each select is a current: ib_gen times an rppd ratio (tap string over RSET, picked by the
+       transmission-gate mux) feeds Qr, one eighth of Q2's design current, at Q2's density. Q2
+       carries eight times Qr's current whatever the corner, emitter drop and self-heating included.
+     - q2_rest at every corner (rows q2_current_sel0 and q2_current_sel3, within 2.7 % of 10 mA and
+       4.5 mA). replica_loop, the loop that sets Qr's current (row replica_phase_margin, 73.5
+       degrees or more). select (row select_ratio, 1.38 to 1.50).

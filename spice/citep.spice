@@ -2,7 +2,8 @@
 * the leaf cells come from the xschem schematics, the tank and coupler from tank_coupler.spice
 
 * every block, with the two bias links left open so that a testbench can probe or break them:
-* vtap_gen to vtap_buf (generator to buffer) and vbias_drv to vbias (buffer to core)
+* vtap_gen to vtap_buf (the replica's node, fed by the generator, to the buffer's reference) and
+* vbias_drv to vbias (buffer to core)
 .subckt citep_die trig en sel1 sel0 iref out vcc vdd vddh vss vtap_gen vtap_buf vbias_drv vbias
 
 xrx trig en ok ib_rx cut hold vdd vss trigger_rx

@@ -235,7 +235,7 @@ m=1
 }
 C {devices/lab_pin.sym} 3760 -30 0 1 {name=l_RSET_P lab=vddh}
 C {devices/lab_pin.sym} 3760 30 0 1 {name=l_RSET_M lab=set_source}
-T {320 ohm, 1.25 ma at sel 0} 3830 -10 0 0 0.2 0.2 {}
+T {335 ohm, q2 at 10 ma at sel 0} 3830 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4180 0 0 0 {name=MFEED
 l=0.5u
 w=200u
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 4200 -30 0 1 {name=l_MFEED_S lab=set_source}
 C {devices/lab_pin.sym} 4160 0 0 0 {name=l_MFEED_G lab=set_gate}
 C {devices/lab_pin.sym} 4200 30 0 1 {name=l_MFEED_D lab=vrep}
 C {devices/lab_pin.sym} 4200 0 0 1 {name=l_MFEED_B lab=vddh}
-T {wide, 0.7 v to the replica at ss cold} 4250 -10 0 0 0.2 0.2 {}
+T {wide, saturated at 0.66 v at ss cold and sel 0} 4250 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 0 0 0 {name=MTAILSET
 l=2u
 w=8u
@@ -400,7 +400,7 @@ C {devices/lab_pin.sym} 7540 -30 0 1 {name=l_MPASSN0_D lab=tap0}
 C {devices/lab_pin.sym} 7500 0 0 0 {name=l_MPASSN0_G lab=pick0}
 C {devices/lab_pin.sym} 7540 30 0 1 {name=l_MPASSN0_S lab=vtap}
 C {devices/lab_pin.sym} 7540 0 0 1 {name=l_MPASSN0_B lab=vss}
-T {low enough resistance to charge the filter} 7590 -10 0 0 0.2 0.2 {}
+T {off while the taps sit near vddh} 7590 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7940 0 0 0 {name=MPASSP0
 l=0.4u
 w=8u
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 8380 -30 0 1 {name=l_MPASSN1_D lab=tap1}
 C {devices/lab_pin.sym} 8340 0 0 0 {name=l_MPASSN1_G lab=pick1}
 C {devices/lab_pin.sym} 8380 30 0 1 {name=l_MPASSN1_S lab=vtap}
 C {devices/lab_pin.sym} 8380 0 0 1 {name=l_MPASSN1_B lab=vss}
-T {low enough resistance to charge the filter} 8430 -10 0 0 0.2 0.2 {}
+T {off while the taps sit near vddh} 8430 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8780 0 0 0 {name=MPASSP1
 l=0.4u
 w=8u
@@ -452,7 +452,7 @@ C {devices/lab_pin.sym} 7540 170 0 1 {name=l_MPASSN2_D lab=tap2}
 C {devices/lab_pin.sym} 7500 200 0 0 {name=l_MPASSN2_G lab=pick2}
 C {devices/lab_pin.sym} 7540 230 0 1 {name=l_MPASSN2_S lab=vtap}
 C {devices/lab_pin.sym} 7540 200 0 1 {name=l_MPASSN2_B lab=vss}
-T {low enough resistance to charge the filter} 7590 190 0 0 0.2 0.2 {}
+T {off while the taps sit near vddh} 7590 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7940 200 0 0 {name=MPASSP2
 l=0.4u
 w=8u
@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} 8380 170 0 1 {name=l_MPASSN3_D lab=tap3}
 C {devices/lab_pin.sym} 8340 200 0 0 {name=l_MPASSN3_G lab=pick3}
 C {devices/lab_pin.sym} 8380 230 0 1 {name=l_MPASSN3_S lab=vtap}
 C {devices/lab_pin.sym} 8380 200 0 1 {name=l_MPASSN3_B lab=vss}
-T {low enough resistance to charge the filter} 8430 190 0 0 0.2 0.2 {}
+T {off while the taps sit near vddh} 8430 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8780 200 0 0 {name=MPASSP3
 l=0.4u
 w=8u
