@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 540 -30 0 1 {name=l_Q2A_C lab=vbias}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l_Q2A_B lab=vbias}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l_Q2A_E lab=vout}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l_Q2A_S lab=vss}
-T {half of q2, vt/i + re under z0/2 at 5 ma} 630 -10 0 0 0.2 0.2 {}
+T {half of q2, vt/i + re under z0/2 at 4.5 ma} 630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 160 0 0 {name=Q2B
 model="npn13G2"
 spiceprefix=X
