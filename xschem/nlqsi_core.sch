@@ -16,6 +16,7 @@ C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vcc_coil}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdr}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vrep}
 T {tank current switch q1} -40 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1A
 model="npn13G2"
@@ -93,7 +94,7 @@ C {devices/lab_pin.sym} 540 -30 0 1 {name=l_Q2A_C lab=vbias}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l_Q2A_B lab=vbias}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l_Q2A_E lab=vout}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l_Q2A_S lab=vss}
-T {half of q2, vt/i + re under z0/2 at 5 ma} 630 -10 0 0 0.2 0.2 {}
+T {half of q2, vt/i + re under z0/2 at 4.5 ma} 630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 160 0 0 {name=Q2B
 model="npn13G2"
 spiceprefix=X
@@ -583,3 +584,14 @@ C {devices/lab_pin.sym} 4180 480 0 0 {name=l_MBI2N_G lab=cut_inv}
 C {devices/lab_pin.sym} 4220 510 0 1 {name=l_MBI2N_S lab=vss}
 C {devices/lab_pin.sym} 4220 480 0 1 {name=l_MBI2N_B lab=vss}
 T {drives the nand, aoi and delay, about 150 ff} 4310 470 0 0 0.2 0.2 {}
+T {replica of q2} 4680 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 4720 0 0 0 {name=QR
+model="npn13G2"
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 4740 -30 0 1 {name=l_QR_C lab=vrep}
+C {devices/lab_pin.sym} 4700 0 0 0 {name=l_QR_B lab=vrep}
+C {devices/lab_pin.sym} 4740 30 0 1 {name=l_QR_E lab=vout}
+C {devices/lab_pin.sym} 4740 0 0 1 {name=l_QR_S lab=vss}
+T {nx 1 at an eighth of q2's current, same density and self-heating} 4830 -10 0 0 0.2 0.2 {}
