@@ -8,8 +8,8 @@ set size {
     Q2B   {npn13G2 4}
     Q3A   {npn13G2 8}
     Q3B   {npn13G2 8}
-    MT    {sg13_lv_nmos 200 2 5 29}
-    MTD   {sg13_lv_nmos 40 2 1}
+    MT    {sg13_lv_nmos 200 1 5 29}
+    MTD   {sg13_lv_nmos 80 1 2}
     MPA   {sg13_lv_pmos 20 0.13 2}
     MPA2  {sg13_lv_pmos 40 0.13 4}
     MNA   {sg13_lv_nmos 48 0.13 6}

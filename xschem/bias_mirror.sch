@@ -44,7 +44,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MNP
 l=2u
 w=4u
 ng=1
-m=5
+m=20
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l_MNP_D lab=pgate}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l_MNP_G lab=iref}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l_MNP_S lab=vss}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l_MNP_B lab=vss}
-T {100 ua into the pmos diode} 110 310 0 0 0.2 0.2 {}
+T {400 ua into the pmos diode, slews pgate in tens of ns} 110 310 0 0 0.2 0.2 {}
 T {pmos mirror} 480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MPIN
 l=2u
 w=8u
 ng=1
-m=5
+m=20
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 540 30 0 1 {name=l_MPIN_D lab=pgate}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l_MPIN_G lab=pgate}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l_MPIN_S lab=vddh}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l_MPIN_B lab=vddh}
-T {five 20 ua units} 630 -10 0 0 0.2 0.2 {}
+T {twenty 20 ua units} 630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MPGEN
 l=2u
 w=8u
@@ -84,7 +84,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 520 480 0 0 {name=MPQ3
 l=2u
 w=8u
 ng=1
-m=4
+m=20
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 540 510 0 1 {name=l_MPQ3_D lab=vq3}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l_MPQ3_G lab=pgate}
 C {devices/lab_pin.sym} 540 450 0 1 {name=l_MPQ3_S lab=vddh}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l_MPQ3_B lab=vddh}
-T {80 ua, q3 idles just below conduction} 630 470 0 0 0.2 0.2 {}
+T {400 ua, stiff against the base current of q3} 630 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 640 0 0 {name=MPHI
 l=2u
 w=8u
@@ -110,7 +110,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MPTAIL
 l=2u
 w=8u
 ng=1
-m=10
+m=24
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 540 830 0 1 {name=l_MPTAIL_D lab=itail}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l_MPTAIL_G lab=pgate}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l_MPTAIL_S lab=vddh}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l_MPTAIL_B lab=vddh}
-T {200 ua into the tail reference diode} 630 790 0 0 0.2 0.2 {}
+T {480 ua into the tail reference diode, 35 ma of tail, fast to start} 630 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 480 0 0 {name=QQ3
 model="npn13G2"
 spiceprefix=X
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1060 450 0 1 {name=l_QQ3_C lab=vq3}
 C {devices/lab_pin.sym} 1020 480 0 0 {name=l_QQ3_B lab=vq3}
 C {devices/lab_pin.sym} 1060 510 0 1 {name=l_QQ3_E lab=vss}
 C {devices/lab_pin.sym} 1060 480 0 1 {name=l_QQ3_S lab=vss}
-T {q3 idles at 1.6 times its current} 1150 470 0 0 0.2 0.2 {}
+T {q3 replica, five of nx 10: q3 idles at 1.6 times a fifth of vq3 current} 1150 470 0 0 0.2 0.2 {}
 T {q1 and q1d base levels} 1000 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RHI
 w=4e-6
@@ -164,3 +164,43 @@ m=1
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l_RMID_P lab=mid_emitter}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l_RMID_M lab=vss}
 T {about 125 ohm, keeps the tail sink saturated while q1d conducts} 1150 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1560 0 0 0 {name=QQ3B
+model="npn13G2"
+spiceprefix=X
+Nx=10
+}
+C {devices/lab_pin.sym} 1580 -30 0 1 {name=l_QQ3B_C lab=vq3}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l_QQ3B_B lab=vq3}
+C {devices/lab_pin.sym} 1580 30 0 1 {name=l_QQ3B_E lab=vss}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=l_QQ3B_S lab=vss}
+T {q3 replica, one fifth of vq3 current} 1670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1560 160 0 0 {name=QQ3C
+model="npn13G2"
+spiceprefix=X
+Nx=10
+}
+C {devices/lab_pin.sym} 1580 130 0 1 {name=l_QQ3C_C lab=vq3}
+C {devices/lab_pin.sym} 1540 160 0 0 {name=l_QQ3C_B lab=vq3}
+C {devices/lab_pin.sym} 1580 190 0 1 {name=l_QQ3C_E lab=vss}
+C {devices/lab_pin.sym} 1580 160 0 1 {name=l_QQ3C_S lab=vss}
+T {q3 replica, one fifth of vq3 current} 1670 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1560 320 0 0 {name=QQ3D
+model="npn13G2"
+spiceprefix=X
+Nx=10
+}
+C {devices/lab_pin.sym} 1580 290 0 1 {name=l_QQ3D_C lab=vq3}
+C {devices/lab_pin.sym} 1540 320 0 0 {name=l_QQ3D_B lab=vq3}
+C {devices/lab_pin.sym} 1580 350 0 1 {name=l_QQ3D_E lab=vss}
+C {devices/lab_pin.sym} 1580 320 0 1 {name=l_QQ3D_S lab=vss}
+T {q3 replica, one fifth of vq3 current} 1670 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1560 480 0 0 {name=QQ3E
+model="npn13G2"
+spiceprefix=X
+Nx=10
+}
+C {devices/lab_pin.sym} 1580 450 0 1 {name=l_QQ3E_C lab=vq3}
+C {devices/lab_pin.sym} 1540 480 0 0 {name=l_QQ3E_B lab=vq3}
+C {devices/lab_pin.sym} 1580 510 0 1 {name=l_QQ3E_E lab=vss}
+C {devices/lab_pin.sym} 1580 480 0 1 {name=l_QQ3E_S lab=vss}
+T {q3 replica, one fifth of vq3 current} 1670 470 0 0 0.2 0.2 {}

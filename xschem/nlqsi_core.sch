@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 20 830 0 1 {name=l_Q1DB_E lab=tail}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l_Q1DB_S lab=vss}
 T {half of q1d, same size as q1} 110 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MT
-l=2u
+l=1u
 w=200u
 ng=5
 m=29
@@ -70,11 +70,11 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l_MT_D lab=tail}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l_MT_G lab=itail}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l_MT_S lab=vss}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l_MT_B lab=vss}
-T {tail sink, 145 times itail, long for a flat current from 0.15 v, 40 um fingers: 145 devices once extracted} 110 950 0 0 0.2 0.2 {}
+T {tail sink, 72.5 times itail, 40 um fingers: 145 devices once extracted, l 1 um for a gate that charges in 10 ns} 110 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MTD
-l=2u
-w=40u
-ng=1
+l=1u
+w=80u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 20 1090 0 1 {name=l_MTD_D lab=itail}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l_MTD_G lab=itail}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l_MTD_S lab=vss}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l_MTD_B lab=vss}
-T {reference diode, one finger of the same 40 um, so narrow-width effects cancel} 110 1110 0 0 0.2 0.2 {}
+T {reference diode, fingers of the same 40 um, so narrow-width effects cancel} 110 1110 0 0 0.2 0.2 {}
 T {damping device q2} 480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q2A
 model="npn13G2"
@@ -328,11 +328,11 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=8
+m=2
 }
 C {devices/lab_pin.sym} 3120 130 0 1 {name=l_RBANK_P lab=vcc}
 C {devices/lab_pin.sym} 3120 190 0 1 {name=l_RBANK_M lab=vcc_bank}
-T {0.5 ohm, damps the bond wire at q near 4} 3230 150 0 0 0.2 0.2 {}
+T {about 2 ohm, damps the bond wire against the bank, q near 1.3} 3230 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 320 0 0 {name=CBANK model=cap_cmim w=58e-6 l=58e-6 m=30 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 290 0 1 {name=l_CBANK_c0 lab=vcc_bank}
 C {devices/lab_pin.sym} 3120 350 0 1 {name=l_CBANK_c1 lab=vss}
