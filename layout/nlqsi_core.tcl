@@ -22,20 +22,20 @@ set size {
     MNE   {sg13_lv_nmos 8 0.13 1}
     MON   {sg13_hv_pmos 60 0.4 6}
     MOFF  {sg13_hv_nmos 4 0.45 1}
-    MD1P  {sg13_lv_pmos 2 0.13 1}
-    MD1N  {sg13_lv_nmos 1 0.13 1}
-    MD2P  {sg13_lv_pmos 3 0.13 1}
-    MD2N  {sg13_lv_nmos 1.5 0.13 1}
-    MD3P  {sg13_lv_pmos 12 0.13 2}
-    MD3N  {sg13_lv_nmos 6 0.13 1}
+    MD1P  {sg13_lv_pmos 8 0.13 1}
+    MD1N  {sg13_lv_nmos 4 0.13 1}
+    MD2P  {sg13_lv_pmos 16 0.13 2}
+    MD2N  {sg13_lv_nmos 8 0.13 1}
+    MD3P  {sg13_lv_pmos 32 0.13 4}
+    MD3N  {sg13_lv_nmos 16 0.13 2}
     MPN1  {sg13_lv_pmos 6 0.13 1}
     MPN1B {sg13_lv_pmos 24 0.13 2}
     MPN2  {sg13_lv_pmos 24 0.13 2}
     MNN1  {sg13_lv_nmos 16 0.13 2}
     MNN1B {sg13_lv_nmos 32 0.13 4}
     MNN2  {sg13_lv_nmos 1 0.13 1}
-    MBI1P {sg13_lv_pmos 8 0.13 1}
-    MBI1N {sg13_lv_nmos 4 0.13 1}
+    MBI1P {sg13_lv_pmos 16 0.13 1}
+    MBI1N {sg13_lv_nmos 8 0.13 1}
     MBI2P {sg13_lv_pmos 40 0.13 4}
     MBI2N {sg13_lv_nmos 20 0.13 2}
     RQ3   {rppd 0.5 0.58 1}

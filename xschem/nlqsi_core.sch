@@ -376,7 +376,7 @@ T {20 pf to vcc} 3230 1110 0 0 0.2 0.2 {}
 T {one-shot delay} 2560 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MD1P
 l=0.13u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -386,10 +386,10 @@ C {devices/lab_pin.sym} 2620 30 0 1 {name=l_MD1P_D lab=late1}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l_MD1P_G lab=cut_buf}
 C {devices/lab_pin.sym} 2620 -30 0 1 {name=l_MD1P_S lab=vdr}
 C {devices/lab_pin.sym} 2620 0 0 1 {name=l_MD1P_B lab=vdr}
-T {sets most of the 80 ps one-shot} 2710 -10 0 0 0.2 0.2 {}
+T {three stages at fan-out 2 to 4 set the one-shot} 2710 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=MD1N
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -399,11 +399,11 @@ C {devices/lab_pin.sym} 2620 130 0 1 {name=l_MD1N_D lab=late1}
 C {devices/lab_pin.sym} 2580 160 0 0 {name=l_MD1N_G lab=cut_buf}
 C {devices/lab_pin.sym} 2620 190 0 1 {name=l_MD1N_S lab=vss}
 C {devices/lab_pin.sym} 2620 160 0 1 {name=l_MD1N_B lab=vss}
-T {sets most of the 80 ps one-shot} 2710 150 0 0 0.2 0.2 {}
+T {three stages at fan-out 2 to 4 set the one-shot} 2710 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 320 0 0 {name=MD2P
 l=0.13u
-w=3u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -415,7 +415,7 @@ C {devices/lab_pin.sym} 2620 320 0 1 {name=l_MD2P_B lab=vdr}
 T {buffer} 2710 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 480 0 0 {name=MD2N
 l=0.13u
-w=1.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -428,8 +428,8 @@ C {devices/lab_pin.sym} 2620 480 0 1 {name=l_MD2N_B lab=vss}
 T {buffer} 2710 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 640 0 0 {name=MD3P
 l=0.13u
-w=12u
-ng=2
+w=32u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -438,11 +438,11 @@ C {devices/lab_pin.sym} 2620 670 0 1 {name=l_MD3P_D lab=cut_late}
 C {devices/lab_pin.sym} 2580 640 0 0 {name=l_MD3P_G lab=late2}
 C {devices/lab_pin.sym} 2620 610 0 1 {name=l_MD3P_S lab=vdr}
 C {devices/lab_pin.sym} 2620 640 0 1 {name=l_MD3P_B lab=vdr}
-T {drives the nand and aoi gates, about 90 ff} 2710 630 0 0 0.2 0.2 {}
+T {drives the nand and aoi gates, about 200 ff} 2710 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MD3N
 l=0.13u
-w=6u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 2620 770 0 1 {name=l_MD3N_D lab=cut_late}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l_MD3N_G lab=late2}
 C {devices/lab_pin.sym} 2620 830 0 1 {name=l_MD3N_S lab=vss}
 C {devices/lab_pin.sym} 2620 800 0 1 {name=l_MD3N_B lab=vss}
-T {drives the nand and aoi gates, about 90 ff} 2710 790 0 0 0.2 0.2 {}
+T {drives the nand and aoi gates, about 200 ff} 2710 790 0 0 0.2 0.2 {}
 T {hold-off of the q1 base} 3600 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3640 0 0 0 {name=MPN1
 l=0.13u
@@ -534,7 +534,7 @@ T {aoi, static hold} 3750 790 0 0 0.2 0.2 {}
 T {input buffer} 4160 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=MBI1P
 l=0.13u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -544,10 +544,10 @@ C {devices/lab_pin.sym} 4220 30 0 1 {name=l_MBI1P_D lab=cut_inv}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l_MBI1P_G lab=cut}
 C {devices/lab_pin.sym} 4220 -30 0 1 {name=l_MBI1P_S lab=vdr}
 C {devices/lab_pin.sym} 4220 0 0 1 {name=l_MBI1P_B lab=vdr}
-T {small load on the receiver} 4310 -10 0 0 0.2 0.2 {}
+T {light load on the receiver, fan-out 4 into mbi2} 4310 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 0 {name=MBI1N
 l=0.13u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -557,7 +557,7 @@ C {devices/lab_pin.sym} 4220 130 0 1 {name=l_MBI1N_D lab=cut_inv}
 C {devices/lab_pin.sym} 4180 160 0 0 {name=l_MBI1N_G lab=cut}
 C {devices/lab_pin.sym} 4220 190 0 1 {name=l_MBI1N_S lab=vss}
 C {devices/lab_pin.sym} 4220 160 0 1 {name=l_MBI1N_B lab=vss}
-T {small load on the receiver} 4310 150 0 0 0.2 0.2 {}
+T {light load on the receiver, fan-out 4 into mbi2} 4310 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 320 0 0 {name=MBI2P
 l=0.13u
 w=40u
