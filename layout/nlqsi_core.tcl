@@ -6,6 +6,7 @@ set size {
     Q1DB  {npn13G2 8}
     Q2A   {npn13G2 4}
     Q2B   {npn13G2 4}
+    QR    {npn13G2 1}
     Q3A   {npn13G2 8}
     Q3B   {npn13G2 8}
     MT    {sg13_lv_nmos 200 1 5 29}
@@ -39,7 +40,7 @@ set size {
     MBI2P {sg13_lv_pmos 40 0.13 4}
     MBI2N {sg13_lv_nmos 20 0.13 2}
     RQ3   {rppd 0.5 0.58 1}
-    RBANK {rppd 50 0.5 8}
+    RBANK {rppd 50 0.5 2}
     RDD   {rppd 20 0.5 1}
     RBD   {rppd 50 0.5 1}
     CON   {cap_cmim 14 1}
@@ -421,6 +422,17 @@ proc group_hot {x y} {
         if {($x1 + $x2) / 2.0 < $xm} { set xa [expr {$x2 - 1.2}] } else { set xa $x1 }
         rect m2 $xa [expr {$y + 2.4}] [expr {$xa + 1.2}] [expr {$y1 + 0.4}]
     }
+    # QR beside Q2B, its emitter strapped to Q2B's on Metal2, base and collector on one column
+    set q(QR) [npn [sz QR] $ox $oy]
+    lassign [dict get $q(Q2B) e] - ey1 ex1 ey2
+    lassign [dict get $q(QR) e] ex2
+    rect m2 $ex1 $ey1 $ex2 $ey2
+    lassign [dict get $q(QR) b] - by1 bx2
+    lassign [dict get $q(QR) c] - - - cy2
+    set vr [list [expr {$bx2 - 0.15}] $by1 [expr {$bx2 + 0.6}] [expr {$cy2 + 1.0}]]
+    rect m1 {*}$vr
+    lappend pins {*}[pin vrep 1 $vr]
+
     # Q2 collectors and bases
     set top [expr {$oy + 4.3}]
     set ends {}
@@ -896,6 +908,7 @@ proc build {} {
     # vout
     set vo [pinbox $ph vout]
     port_label vout 2 {*}[mid $vo]
+    port_label vrep 1 {*}[mid [pinbox $ph vrep]]
 
     # CCOIL at the coil's vcc end
     lassign [pinbox $ph vcc_coil] x1 y1 x2 y2
