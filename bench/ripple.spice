@@ -1,9 +1,16 @@
 citep output peak and collector-emitter voltages with 100 mhz ripple on vcc
 .include harness.spice
 
-.param ripple=25m
+* vtap_offset is an offset in series with vtap, from the replica's node to the buffer's reference,
+* that the rows of a 3-sigma bias error set
+.param ripple=25m vtap_offset=0
 
-xdut trig en sel1 sel0 iref out vcc vdd vddh vss citep
+.subckt citep_offset trig en sel1 sel0 iref out vcc vdd vddh vss offset=0
+xdie trig en sel1 sel0 iref out vcc vdd vddh vss vtap vtap_buf vbias vbias citep_die
+voffset vtap_buf vtap dc {offset}
+.ends citep_offset
+
+xdut trig en sel1 sel0 iref out vcc vdd vddh vss citep_offset offset={vtap_offset}
 
 vvcc vcc_ext 0 dc {vcc} sin({vcc} {ripple} 100meg)
 vvdd vdd_ext 0 dc {vdd}

@@ -182,3 +182,14 @@ With a 40 um by 2 um input pair and 8 um by 2 um loads the replica current loop 
 degrees of phase margin at 15 to 25 MHz, because the first stage's mirror pole sat near 40 MHz.
 The pair moved to 20 um by 1 um, the loads to 4 um by 1 um and the second stage to 100 uA, which
 gives 73 to 81 degrees at 15 to 32 MHz over the corners (replica_loop).
+
+Drawn core out of step with its schematic
+-----------------------------------------
+
+After the replica Qr and its port vrep joined the core schematic, and RBANK went from eight strips
+to two, the layout script still drew neither change. Every bench of the sign-off that simulates the
+extracted core stopped before its first run, because the port vrep had no label in the layout, and
+LVS would have found RBANK at four times its schematic width. Qr (npn13G2 Nx 1) now sits beside
+Q2B on the same row, its emitter joined to Q2B's emitter on Metal2 and its base and collector on
+one Metal1 column that carries the vrep label, and RBANK is drawn as two strips. DRC is clean and
+LVS matches (`signoff run signoff/nlqsi_core.toml --only drc,lvs`).
