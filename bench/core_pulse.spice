@@ -11,6 +11,11 @@ vvddh vddh_ext 0 dc {vddh}
 * capped at 0.1 ps, at a fifth of its cost
 .option trtol=1
 
+* the train settles over its first 8 ns at a 10 ps cap, and a breakpoint every picosecond from
+* 9.9 ns on caps the step at 1 ps over the measured periods
+vtick tick 0 pulse(0 1 9.9n 1p 1p 0 2p)
+rtick tick 0 1meg
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -18,7 +23,7 @@ save v(out) v(trig_src)
 * two warm-up periods, three measured, and the lobe that ends the last one's ringing
 * an operating point of its own first, as in pulse.spice: the transient's own one fails at ss_cold
 op
-tran 1p 6.6n
+tran 1p 14.6n 0 10p
 wrdata pulse.txt v(out) v(trig_src)
 .endc
 .end

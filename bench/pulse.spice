@@ -11,19 +11,24 @@ vvddh vddh_ext 0 dc {vddh}
 * capped at 0.1 ps, at a fifth of its cost
 .option trtol=1
 
+* the train settles over its first 8 ns at a 10 ps cap, and a breakpoint every picosecond from
+* 9.9 ns on caps the step at 1 ps over the measured periods
+vtick tick 0 pulse(0 1 9.9n 1p 1p 0 2p)
+rtick tick 0 1meg
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src) v(vcc_ext) v(vdd_ext) v(vddh_ext) i(vvcc) i(vvdd) i(vvddh)
-* two warm-up periods, three measured, and the lobe that ends the last one's ringing
+* ten warm-up periods, three measured, and the lobe that ends the last one's ringing
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
-tran 1p 6.6n
+tran 1p 14.6n 0 10p
 
 * power over the three measured periods
 let supply = -(v(vcc_ext)*i(vvcc) + v(vdd_ext)*i(vvdd) + v(vddh_ext)*i(vvddh))
-meas tran power_w avg supply from=2.5n to=5.5n
+meas tran power_w avg supply from=10.5n to=13.5n
 let power_mw = power_w*1e3
 echo "power_mw = $&power_mw"
 

@@ -20,15 +20,20 @@ vvddh vddh_ext 0 dc {vddh}
 * capped at 0.1 ps, at a fifth of its cost
 .option trtol=1
 
+* the train settles over its first 8 ns at a 10 ps cap, and a breakpoint every picosecond from
+* 9.9 ns on caps the step at 1 ps over the measured periods
+vtick tick 0 pulse(0 1 9.9n 1p 1p 0 2p)
+rtick tick 0 1meg
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src)
-* two warm-up periods, ten measured, and the lobe that ends the last one's ringing
+* ten warm-up periods, ten measured, and the lobe that ends the last one's ringing
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
-tran 1p 13.6n
+tran 1p 21.6n 0 10p
 wrdata ripple.txt v(out) v(trig_src)
 .endc
 

@@ -14,13 +14,19 @@ xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap_gen vtap_buf vbias_drv vbi
 voffset vtap_buf vtap_gen dc {vtap_offset}
 rlink vbias_drv vbias 1
 
+* a starting guess at the typical rest point, and 1 gohm from every node to ground: without them
+* the first newton step of some mismatch samples drives the npn13G2 thermal nodes to nan
+.option rshunt=1e9
+.nodeset v(xdut.vout)=0.966 v(vbias)=1.855 v(vtap_gen)=1.855 v(xdut.xcore.base_q1)=1.353
++ v(xdut.xcore.tail)=0.415 v(xdut.vhi)=1.393 v(xdut.vmid)=1.099 v(xdut.itail)=0.368 v(xdut.vq3)=0.722
+
 vvcc vcc_ext 0 dc {vcc}
 vvdd vdd_ext 0 dc {vdd}
 vvddh vddh_ext 0 dc {vddh}
 
 * vbias - vcc is read at each setting of the offset, and vbe(q2) where the buffer's current equals
 * the design current, in the same sample, from a sweep of the offset that starts at the setting
-* and ends 3 mV past the estimated crossing. each analysis starts from a reset at the setting,
+* and ends 8 mV past the estimated crossing. each analysis starts from a reset at the setting,
 * because an operating point 30 mV away, or one that follows another analysis, fails at the cold
 * corners. forcing the design current with the buffer opened left points that did not converge
 * either.
@@ -42,10 +48,10 @@ foreach offset $offsets
   set bias_value = $&bias
   set tank_value = $&tank
   if shift > 0
-    let stop = $offset + shift + 3m
+    let stop = $offset + shift + 8m
     let step = 0.5m
   else
-    let stop = $offset + shift - 3m
+    let stop = $offset + shift - 8m
     let step = -0.5m
   end
   set stop_value = $&stop

@@ -9,8 +9,8 @@ set size {
     QR    {npn13G2 1}
     Q3A   {npn13G2 8}
     Q3B   {npn13G2 8}
-    MT    {sg13_lv_nmos 200 1 5 29}
-    MTD   {sg13_lv_nmos 80 1 2}
+    MT    {sg13_lv_nmos 200 1 2 29}
+    MTD   {sg13_lv_nmos 200 1 2}
     MPA   {sg13_lv_pmos 20 0.13 2}
     MPA2  {sg13_lv_pmos 40 0.13 4}
     MNA   {sg13_lv_nmos 48 0.13 6}
@@ -85,7 +85,7 @@ set field {
 # npn13G2 spacing, vout bus half length, tail sink columns
 set npn_gap 0.0
 set bus_half 6.0
-set sink_columns 10
+set sink_columns 29
 
 # group origins
 set origin {
@@ -546,6 +546,7 @@ proc group_sink {x y} {
     set dw [expr {$ng * $pitch}]
     set cp [expr {$dw + 2.0}]
     set rp [expr {$wf + 4.6}]
+    set hw [expr {min(1.7, $cp / 2.0 - 0.2)}]
     set x0 [expr {$x - 3.0 - $cols * $cp}]
     set y0 [expr {$y - $rows * $rp / 2.0}]
     set xl [expr {$x0 - 1.0}]
@@ -570,8 +571,16 @@ proc group_sink {x y} {
         rect m3 $x0 $dy1 [expr {$xr - 2.0}] $dy2
         for {set c 0} {$c < $cols} {incr c} {
             set xd [expr {$x0 + ($c + 0.5) * $cp}]
-            rect via2 [expr {$xd - $dw / 2.0}] [expr {$dy1 + 0.1}] [expr {$xd + $dw / 2.0}] [expr {$dy2 - 0.1}]
-            rect via3 [expr {$xd - 1.5}] [expr {$dy1 + 0.1}] [expr {$xd + 1.5}] [expr {$dy2 - 0.1}]
+            if {$ng == 1} {
+                # one finger: the via lands on a pad beside the drain, clear of the source
+                set vx1 [expr {$xd - $dw / 2.0 - 0.43}]
+                set vx2 [expr {$xd - $dw / 2.0 + 0.13}]
+                rect m2 $vx1 $dy1 $vx2 $dy2
+                rect via2 [expr {$vx1 + 0.06}] [expr {$dy1 + 0.1}] [expr {$vx2 - 0.06}] [expr {$dy2 - 0.1}]
+            } else {
+                rect via2 [expr {$xd - $dw / 2.0}] [expr {$dy1 + 0.1}] [expr {$xd + $dw / 2.0}] [expr {$dy2 - 0.1}]
+            }
+            rect via3 [expr {$xd - $hw + 0.2}] [expr {$dy1 + 0.1}] [expr {$xd + $hw - 0.2}] [expr {$dy2 - 0.1}]
         }
         lappend drains $dy2
     }
@@ -579,8 +588,8 @@ proc group_sink {x y} {
     set ybot [expr {$y0 - 0.5}]
     for {set c 0} {$c < $cols} {incr c} {
         set xd [expr {$x0 + ($c + 0.5) * $cp}]
-        rect m4 [expr {$xd - 1.7}] [expr {$y0 + 2.0}] [expr {$xd + 1.7}] $ytop
-        rect via4 [expr {$xd - 1.5}] [expr {$ytop - 1.6}] [expr {$xd + 1.5}] [expr {$ytop - 0.1}]
+        rect m4 [expr {$xd - $hw}] [expr {$y0 + 2.0}] [expr {$xd + $hw}] $ytop
+        rect via4 [expr {$xd - $hw + 0.2}] [expr {$ytop - 1.6}] [expr {$xd + $hw - 0.2}] [expr {$ytop - 0.1}]
     }
     set tail [list [expr {$x0 + $cp / 2.0 - 2.0}] [expr {$ytop - 1.7}] $x [expr {$ytop + 0.8}]]
     rect m5 {*}$tail

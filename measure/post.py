@@ -87,7 +87,7 @@ def figures_restart(folder, settled_count=2, least=4):
     groups = bursts(_pulses(wave, gap=1.5 * PERIOD), 1.5 * PERIOD)
     if len(groups) < 2:
         raise pulse.MeasureError(f"{len(groups)} trigger burst in {wave.source}, 2 needed")
-    peak_devs, delay_devs, firsts, spreads = [], [], [], []
+    peak_devs, delay_devs, firsts, ringings, spreads = [], [], [], [], []
     for group in groups:
         if len(group) < least:
             raise pulse.MeasureError(f"a burst of {len(group)} pulses, {least} needed")
@@ -97,11 +97,13 @@ def figures_restart(folder, settled_count=2, least=4):
         peak_devs.append(abs(group[0].peak - settled_peak) / settled_peak)
         delay_devs.append(abs(group[0].delay - settled_delay))
         firsts.append(group[0].peak)
+        ringings.append(group[0].ringing)
         spreads.append(pulse.spread([p.peak for p in tail]))
     return {
         "first_peak_dev_pct": max(peak_devs) * 100,
         "first_delay_dev_ps": max(delay_devs) * 1e12,
         "first_peak_mv": min(firsts) * 1e3,
+        "first_ringing_pct": max(ringings) * 100,
         "settle_pct": max(spreads) * 100,
     }
 

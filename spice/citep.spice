@@ -9,7 +9,7 @@
 xrx trig en ok ib_rx cut hold vdd vss trigger_rx
 * the coil's cold end and the core's supply are one metal net
 xcore cut hold vhi vmid itail vq3 vbias vout vcc vcc vdd vss vtap_gen nlqsi_core
-xmir iref vhi vmid itail vq3 ib_rx ib_gen vddh vss bias_mirror
+xmir iref vhi vmid itail vq3 ib_rx ib_gen vddh vss vdd bias_mirror
 xgen sel1 sel0 vcc ib_gen vbias ok vtap_gen ib_buf vdd vddh vss vbias_gen
 xbuf vtap_buf vbias_drv vbias ib_buf vddh vss vbias_buffer
 xtank vout vcc out vss tank_coupler

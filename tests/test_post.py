@@ -256,3 +256,16 @@ def test_startup_counts_empty_periods_as_zero(tmp_path, capsys):
     printed = figures(capsys, "startup", "--dir", str(tmp_path), "--valid-time", "5e-9")
     assert printed["settle_ns"] == pytest.approx(10.5 + 0.15 - 5, abs=0.01)
     assert printed["settled_peak_mv"] == pytest.approx(100, abs=0.1)
+
+
+def test_restart_reads_the_first_pulse_ringing(tmp_path, capsys):
+    path = tmp_path / "restart.txt"
+    write_restart(path, (0.1, 0.1), (150e-12, 150e-12))
+    wave = np.loadtxt(path, skiprows=1)
+    t, v = wave[:, 0], wave[:, 1]
+    # an undershoot of 15 mV 100 ps after the first peak of the second burst
+    centre = (15 + 0.5) * PERIOD + 150e-12 + 100e-12
+    v = v - 0.015 * np.exp(-4 * np.log(2) * ((t - centre) / 5e-12) ** 2)
+    write_wrdata(path, t, {"v(out)": v, "v(trig_src)": wave[:, 2]})
+    printed = figures(capsys, "restart", "--dir", str(tmp_path))
+    assert printed["first_ringing_pct"] == pytest.approx(15.0, abs=0.2)

@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=ib_rx}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=ib_gen}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vddh}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 T {reference input} -40 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNIN
 l=2u
@@ -93,32 +94,6 @@ C {devices/lab_pin.sym} 500 480 0 0 {name=l_MPQ3_G lab=pgate}
 C {devices/lab_pin.sym} 540 450 0 1 {name=l_MPQ3_S lab=vddh}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l_MPQ3_B lab=vddh}
 T {400 ua, stiff against the base current of q3} 630 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 640 0 0 {name=MPHI
-l=2u
-w=8u
-ng=1
-m=100
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 670 0 1 {name=l_MPHI_D lab=vhi}
-C {devices/lab_pin.sym} 500 640 0 0 {name=l_MPHI_G lab=pgate}
-C {devices/lab_pin.sym} 540 610 0 1 {name=l_MPHI_S lab=vddh}
-C {devices/lab_pin.sym} 540 640 0 1 {name=l_MPHI_B lab=vddh}
-T {2 ma into the q1 level stack, stiff against the base charge} 630 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MPTAIL
-l=2u
-w=8u
-ng=1
-m=24
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l_MPTAIL_D lab=itail}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l_MPTAIL_G lab=pgate}
-C {devices/lab_pin.sym} 540 770 0 1 {name=l_MPTAIL_S lab=vddh}
-C {devices/lab_pin.sym} 540 800 0 1 {name=l_MPTAIL_B lab=vddh}
-T {480 ua into the tail reference diode, 35 ma of tail, fast to start} 630 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 480 0 0 {name=QQ3
 model="npn13G2"
 spiceprefix=X
@@ -204,3 +179,117 @@ C {devices/lab_pin.sym} 1540 480 0 0 {name=l_QQ3E_B lab=vq3}
 C {devices/lab_pin.sym} 1580 510 0 1 {name=l_QQ3E_E lab=vss}
 C {devices/lab_pin.sym} 1580 480 0 1 {name=l_QQ3E_S lab=vss}
 T {q3 replica, one fifth of vq3 current} 1670 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 640 0 0 {name=MPHI
+l=2u
+w=8u
+ng=1
+m=10
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l_MPHI_D lab=hi_gate}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l_MPHI_G lab=pgate}
+C {devices/lab_pin.sym} 540 610 0 1 {name=l_MPHI_S lab=vddh}
+C {devices/lab_pin.sym} 540 640 0 1 {name=l_MPHI_B lab=vddh}
+T {200 ua into the level replica, charges the follower's gate in about 10 ns} 630 630 0 0 0.2 0.2 {}
+T {q1 level follower} 2100 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MHIREF
+l=0.45u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l_MHIREF_D lab=hi_gate}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l_MHIREF_G lab=hi_gate}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l_MHIREF_S lab=hi_rep}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l_MHIREF_B lab=vss}
+T {a tenth of mhi at its density, so hi_gate sits one vgs above the level} 2310 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 160 0 0 {name=RHIREP
+w=1e-6
+l=5.8e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2200 130 0 1 {name=l_RHIREP_P lab=hi_rep}
+C {devices/lab_pin.sym} 2200 190 0 1 {name=l_RHIREP_M lab=rep_mid}
+T {ten times rhi, trimmed 20 mv low for qmidrep's lower density} 2310 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2200 320 0 0 {name=QMIDREP
+model="npn13G2"
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 2220 290 0 1 {name=l_QMIDREP_C lab=rep_mid}
+C {devices/lab_pin.sym} 2180 320 0 0 {name=l_QMIDREP_B lab=rep_mid}
+C {devices/lab_pin.sym} 2220 350 0 1 {name=l_QMIDREP_E lab=rep_emitter}
+C {devices/lab_pin.sym} 2220 320 0 1 {name=l_QMIDREP_S lab=vss}
+T {one emitter at a fifth of qmid's density} 2310 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 480 0 0 {name=RMIDREP
+w=1e-6
+l=4.4e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2200 450 0 1 {name=l_RMIDREP_P lab=rep_emitter}
+C {devices/lab_pin.sym} 2200 510 0 1 {name=l_RMIDREP_M lab=vss}
+T {about ten times rmid} 2310 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 640 0 0 {name=MHI
+l=0.45u
+w=400u
+ng=40
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 610 0 1 {name=l_MHI_D lab=vddh}
+C {devices/lab_pin.sym} 2180 640 0 0 {name=l_MHI_G lab=hi_gate}
+C {devices/lab_pin.sym} 2220 670 0 1 {name=l_MHI_S lab=vhi}
+C {devices/lab_pin.sym} 2220 640 0 1 {name=l_MHI_B lab=vss}
+T {feeds the 2 ma stack, so the base charge of q1 that mon draws moves vhi by 1/gm, about 10 mv} 2310 630 0 0 0.2 0.2 {}
+T {tail reference feed on vdd} 2100 780 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 880 0 0 {name=MNT
+l=2u
+w=4u
+ng=1
+m=5
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 850 0 1 {name=l_MNT_D lab=tail_ref}
+C {devices/lab_pin.sym} 2180 880 0 0 {name=l_MNT_G lab=iref}
+C {devices/lab_pin.sym} 2220 910 0 1 {name=l_MNT_S lab=vss}
+C {devices/lab_pin.sym} 2220 880 0 1 {name=l_MNT_B lab=vss}
+T {five 20 ua units} 2310 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1040 0 0 {name=MPTD
+l=2u
+w=4u
+ng=1
+m=5
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1070 0 1 {name=l_MPTD_D lab=tail_ref}
+C {devices/lab_pin.sym} 2180 1040 0 0 {name=l_MPTD_G lab=tail_ref}
+C {devices/lab_pin.sym} 2220 1010 0 1 {name=l_MPTD_S lab=vdd}
+C {devices/lab_pin.sym} 2220 1040 0 1 {name=l_MPTD_B lab=vdd}
+T {100 ua pmos diode} 2310 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MPTAIL
+l=2u
+w=4u
+ng=1
+m=60
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1230 0 1 {name=l_MPTAIL_D lab=itail}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l_MPTAIL_G lab=tail_ref}
+C {devices/lab_pin.sym} 2220 1170 0 1 {name=l_MPTAIL_S lab=vdd}
+C {devices/lab_pin.sym} 2220 1200 0 1 {name=l_MPTAIL_B lab=vdd}
+T {1.2 ma into mtd: a stiff itail, whose kick from the tail's step in mean voltage decays in a few ns} 2310 1190 0 0 0.2 0.2 {}

@@ -61,7 +61,7 @@ T {half of q1d, same size as q1} 110 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MT
 l=1u
 w=200u
-ng=5
+ng=2
 m=29
 model=sg13_lv_nmos
 spiceprefix=X
@@ -70,10 +70,10 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l_MT_D lab=tail}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l_MT_G lab=itail}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l_MT_S lab=vss}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l_MT_B lab=vss}
-T {tail sink, 72.5 times itail, 40 um fingers: 145 devices once extracted, l 1 um for a gate that charges in 10 ns} 110 950 0 0 0.2 0.2 {}
+T {tail sink, 29 times mtd, two 100 um fingers each: 58 devices once extracted, which simulate at a fraction of the cost of 145; the gate's poly rc does not matter in a dc sink} 110 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MTD
 l=1u
-w=80u
+w=200u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 20 1090 0 1 {name=l_MTD_D lab=itail}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l_MTD_G lab=itail}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l_MTD_S lab=vss}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l_MTD_B lab=vss}
-T {reference diode, fingers of the same 40 um, so narrow-width effects cancel} 110 1110 0 0 0.2 0.2 {}
+T {reference diode at 1.2 ma, fingers of the same 100 um, so narrow-width effects cancel} 110 1110 0 0 0.2 0.2 {}
 T {damping device q2} 480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q2A
 model="npn13G2"
