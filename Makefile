@@ -50,9 +50,11 @@ main: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/citep.toml
+	signoff run signoff/nlqsi_core.toml
 
 signoff: all
 	signoff run signoff/citep.toml
+	signoff run signoff/nlqsi_core.toml
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 

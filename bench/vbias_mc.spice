@@ -14,9 +14,9 @@ xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap_gen vtap_buf vbias_drv vbi
 voffset vtap_buf vtap_gen dc {vtap_offset}
 rlink vbias_drv vbias 1
 
-* a starting guess at the typical rest point, and 1 gohm from every node to ground: without them
-* the first newton step of some mismatch samples drives the npn13G2 thermal nodes to nan
-.option rshunt=1e9
+* a starting guess at the typical rest point: without it, and without the 1 gohm from every node
+* to ground that the simulator options add, the first newton step of some mismatch samples drives
+* the npn13G2 thermal nodes to nan
 .nodeset v(xdut.vout)=0.966 v(vbias)=1.855 v(vtap_gen)=1.855 v(xdut.xcore.base_q1)=1.353
 + v(xdut.xcore.tail)=0.415 v(xdut.vhi)=1.393 v(xdut.vmid)=1.099 v(xdut.itail)=0.368 v(xdut.vq3)=0.722
 

@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. Each finding below names the case that failed, the change made to the plan and, as built, the
-testbench or run that covers it. A second review of the plan added the cases R1 to R4, and a review
-of the Vbias generator's replica added R5 and R6. No limit of the specification was eased for any
-finding. Figures are from the sign-off run quoted in the README,
-on the schematic netlists.
+testbench or run that covers it. A second review of the plan added the cases R1 to R4, a review of
+the Vbias generator's replica added RV1 and RV2, and a review of the landed circuit added R5 to
+R11. No limit of the specification was eased for any finding. Figures are from the sign-off run
+quoted in the README, with the core extracted from its layout and the other blocks as schematics.
 
 Findings
 --------
@@ -116,7 +116,7 @@ Findings
        Once drawn it gets a configuration of kind analog, and the pulse, ripple and supply_step
        benches simulate its extracted netlist.
      - none yet
-   * - R5
+   * - RV1
      - serious
      - vbias follows vout through Q2 within about 70 ps, so Q2's current at each cut is the buffer's
        output current, which the buffer sets so that the mean of vbias equals vtap on a sense of
@@ -128,7 +128,7 @@ Findings
        collector on vrep. The buffer holds vbias at vrep, and vrep carries an eighth of the core's
        vbias decoupling, so both inputs ride vout alike and the buffer averages without rectifying.
      - q2_train, rest against the last two of 20 periods at 1 GHz (row q2_drift, -0.12 to +0.01 %).
-   * - R6
+   * - RV2
      - serious
      - A PTAT current into the replica and PTAT tap voltages leave Q2's emitter drop (about 28 mV at
        10 mA) matched by nothing, so Q2's rest currents move 18 % or more over the corners and the

@@ -193,3 +193,55 @@ LVS would have found RBANK at four times its schematic width. Qr (npn13G2 Nx 1) 
 Q2B on the same row, its emitter joined to Q2B's emitter on Metal2 and its base and collector on
 one Metal1 column that carries the vrep label, and RBANK is drawn as two strips. DRC is clean and
 LVS matches (`signoff run signoff/nlqsi_core.toml --only drc,lvs`).
+
+Peak that drifts for 25 ns after the trigger starts
+---------------------------------------------------
+
+With the extracted core at tt and sel 0, the peak of a 1 GHz train rose from 136 to 143.6 mV
+between 4 and 30 ns, and the ripple bench read 1.1 to 2.0 % of drift over its ten measured periods
+at every corner. Two bias nodes moved slowly. vhi, fed by a 2 mA current source into its resistor
+and diode stack, sagged by 65 mV with a time constant of about 6 ns, because MON draws Q1's base
+charge from it every period. itail was kicked down by 7 mV through the 1.7 pF of the sink's
+gate-drain overlap when the tail's mean voltage fell from 415 to 295 mV, and MTD at 480 uA brought
+it back with a time constant of about 10 ns across the sink's 46 pF of gate. The fix is a
+source follower MHI that feeds the stack from vddh with its gate one VGS above a tenth-scale
+replica of the stack, which holds vhi within 10 mV, and a tail reference of 1.2 mA from vdd into
+MTD, which shortens itail's recovery to a few nanoseconds. The pulse benches now let the train
+settle for ten periods before they measure.
+
+Extracted tail sink too costly to simulate
+------------------------------------------
+
+The tail sink drawn as 29 devices of five 40 um fingers extracted as 145 transistors, each a full
+PSP evaluation, against one instance with m = 29 in the schematic. The benches that simulate the
+extracted core ran six to ten times slower than on the schematic (a vbias_mc sample took about
+two minutes against 13 s), and one whole sign-off passed 300 CPU minutes. The sink is now drawn
+as 29 devices of two 100 um fingers, 58 transistors once extracted, with MTD in the same fingers.
+
+Single-finger sink devices
+--------------------------
+
+A first redraw of the sink in single 200 um fingers failed LVS twice. The Via2 row that joins a
+multi-finger drain to the Metal3 bus spanned the whole device and, with one finger, landed on the
+source contact, so the tail was shorted to vss. With the via moved to a pad beside the drain, LVS
+then found sources that reached vss only through the substrate, because the middle of a 200 um
+finger lies 100 um from the tap row. Two 100 um fingers per device, with the source contacts at
+both ends, pass DRC and LVS.
+
+Mismatch samples without an operating point
+-------------------------------------------
+
+With the extracted core, 2 of 30 vbias_mc samples lost their operating point (the npn13G2 thermal
+nodes went to NaN in the first Newton step) and 2 more swept past the design current, so
+vbias_sigma had no value. A starting guess at the typical rest point converged every sample but
+broke the nominal run at tt. A guess together with 1 Gohm from every node to ground converges the
+nominal runs at tt, ss_cold and ff_hot, and the sweep past the estimated crossing now runs 8 mV
+instead of 3.
+
+Time step too small at the start of a coarse transient
+------------------------------------------------------
+
+`tran 10p 14.6n` on the extracted core stopped at 0.1 ps with a time step too small in an
+npn13G2, because the first step follows the print step. `tran 1p 14.6n 0 10p` keeps the 1 ps
+first step and caps the step at 10 ps, and a PULSE source with a corner every picosecond from
+9.9 ns caps it at 1 ps over the measured periods.

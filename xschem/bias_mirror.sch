@@ -268,8 +268,8 @@ C {devices/lab_pin.sym} 2220 910 0 1 {name=l_MNT_S lab=vss}
 C {devices/lab_pin.sym} 2220 880 0 1 {name=l_MNT_B lab=vss}
 T {five 20 ua units} 2310 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1040 0 0 {name=MPTD
-l=2u
-w=4u
+l=1u
+w=20u
 ng=1
 m=5
 model=sg13_lv_pmos
@@ -279,10 +279,10 @@ C {devices/lab_pin.sym} 2220 1070 0 1 {name=l_MPTD_D lab=tail_ref}
 C {devices/lab_pin.sym} 2180 1040 0 0 {name=l_MPTD_G lab=tail_ref}
 C {devices/lab_pin.sym} 2220 1010 0 1 {name=l_MPTD_S lab=vdd}
 C {devices/lab_pin.sym} 2220 1040 0 1 {name=l_MPTD_B lab=vdd}
-T {100 ua pmos diode} 2310 1030 0 0 0.2 0.2 {}
+T {100 ua pmos diode, wide so that its vsg stays near 0.6 v at ss and 1.08 v of vdd} 2310 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MPTAIL
-l=2u
-w=4u
+l=1u
+w=20u
 ng=1
 m=60
 model=sg13_lv_pmos
