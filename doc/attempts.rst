@@ -32,6 +32,19 @@ A 20 mV step on vdd must move the output peak time by 3 ps or less at every corn
    gate on cut down to the stand-in and rebalances the receiver against the last driver, so that
    the sum from the trigger to Q1's cut is balanced rather than each part.
 
+2. A regulated rail (vdr) for the core's last driver: an LDO with an sg13_lv_pmos pass device
+   from vdd, a reference of 40 uA into rppd, 200 pF of cap_cmim behind a de-Q resistor and a
+   rail_ok detector in the receiver's hold gate. Built at schematic level and run with the
+   schematic core, not merged. supply_step read 3.20 ps at tt, 8.87 ps at ss_hot and 2.39 ps at
+   ff_cold, with a whole-path slope of -0.129, -0.448 and -0.067 ps/mV. The whole circuit lost its
+   operating point at ss_cold with the regulator in place, and the rail sagged by about 23 mV when
+   the train started, so settled_pulse read 6.6 % at tt and sel 3. Edge timing at tt showed where
+   the slope lies: cut itself moves -0.9 ps for 20 mV, the core's input inverter on the rail,
+   whose threshold no longer follows cut's swing, adds -1.3 ps, and the kick path adds -0.7 ps.
+   At ss_hot the pass device sits near dropout and the rail moves 0.2 mV per mV of vdd. The next
+   attempt moves the core's input inverter back to vdd and rebalances the receiver against it,
+   with the rest of the driver on the rail.
+
 startup
 -------
 

@@ -284,7 +284,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MPTAIL
 l=1u
 w=20u
 ng=1
-m=60
+m=57
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -292,4 +292,4 @@ C {devices/lab_pin.sym} 2220 1230 0 1 {name=l_MPTAIL_D lab=itail}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l_MPTAIL_G lab=tail_ref}
 C {devices/lab_pin.sym} 2220 1170 0 1 {name=l_MPTAIL_S lab=vdd}
 C {devices/lab_pin.sym} 2220 1200 0 1 {name=l_MPTAIL_B lab=vdd}
-T {1.2 ma into mtd: a stiff itail, whose kick from the tail's step in mean voltage decays in a few ns} 2310 1190 0 0 0.2 0.2 {}
+T {1.14 ma into mtd, 33 ma of tail within the power budget: a stiff itail, whose kick from the tail's step in mean voltage decays in a few ns} 2310 1190 0 0 0.2 0.2 {}

@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 20 1090 0 1 {name=l_MTD_D lab=itail}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l_MTD_G lab=itail}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l_MTD_S lab=vss}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l_MTD_B lab=vss}
-T {reference diode at 1.2 ma, fingers of the same 100 um, so narrow-width effects cancel} 110 1110 0 0 0.2 0.2 {}
+T {reference diode at 1.14 ma, fingers of the same 100 um, so narrow-width effects cancel} 110 1110 0 0 0.2 0.2 {}
 T {damping device q2} 480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q2A
 model="npn13G2"
