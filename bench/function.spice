@@ -16,7 +16,7 @@ save v(out) v(trig_src)
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
-tran 1p 13n
+tran 1p 13n 0 5p
 wrdata function.txt v(out) v(trig_src)
 .endc
 .end

@@ -7,6 +7,11 @@ xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap_gen vtap_buf vbias_drv vbi
 voffset vtap_buf vtap_gen dc 0
 vlink vbias_drv vbias dc 0
 
+* a starting guess at the typical rest point: without it the operating point at some corners and
+* selects sends the npn13G2 thermal nodes to nan in its first newton step
+.nodeset v(xdut.vout)=0.966 v(vbias)=1.855 v(vtap_gen)=1.855 v(xdut.xcore.base_q1)=1.353
++ v(xdut.xcore.tail)=0.415 v(xdut.vhi)=1.40 v(xdut.vmid)=1.10 v(xdut.itail)=0.35 v(xdut.vq3)=0.722
+
 vvcc vcc_ext 0 dc {vcc}
 vvdd vdd_ext 0 dc {vdd}
 vvddh vddh_ext 0 dc {vddh}

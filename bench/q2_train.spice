@@ -22,7 +22,7 @@ set iq2_rest_value = $&iq2_rest_ma
 * the buffer's mean current over the last two of 20 periods. q2 follows vout through the
 * decoupling within about 70 ps, so this mean is q2's current at each cut.
 save i(vlink)
-tran 2p 20n
+tran 1p 20n 0 5p
 meas tran iq2_train avg i(vlink) from=18n to=20n
 let iq2_train_ma = iq2_train*1e3
 echo "iq2_train_ma = $&iq2_train_ma"

@@ -17,7 +17,7 @@ vvcc vcc_ext 0 dc {vcc}
 vvdd vdd_ext 0 dc {vdd}
 vvddh vddh_ext 0 dc {vddh}
 
-* a 2 ps cap over the whole run, pauses included, reads the first and the settled pulses at the
+* a 5 ps cap over the whole run, pauses included, reads the first and the settled pulses at the
 * same step
 .option trtol=1
 
@@ -28,7 +28,7 @@ save v(out) v(trig_src)
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
-tran 2p 34.6n
+tran 1p 34.6n 0 5p
 wrdata restart.txt v(out) v(trig_src)
 .endc
 .end

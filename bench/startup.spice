@@ -16,7 +16,7 @@ vvddh vddh_ext 0 pwl(0 0 {tramp} {vddh})
 set wr_singlescale
 set wr_vecnames
 save v(out) v(trig_src)
-tran 2p 130n
+tran 1p 130n 0 5p
 wrdata startup.txt v(out) v(trig_src)
 .endc
 

@@ -17,7 +17,7 @@ vvddh vddh_ext 0 pwl(0 0 {tbias} 0 {tbias+tslow} {vddh})
 
 .control
 save v(out)
-tran 20p 350n
+tran 20p 350n 0 50p
 meas tran out_peak_v max v(out) from=300n
 let out_peak_mv = out_peak_v*1e3
 echo "out_peak_mv = $&out_peak_mv"

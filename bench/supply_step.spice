@@ -23,13 +23,13 @@ save v(out) v(trig_src) v(vdd_ext)
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
-tran 2p 35n
+tran 1p 35n 0 5p
 wrdata step.txt v(out) v(trig_src) v(vdd_ext)
 
 alterparam vstep=0
 reset
 op
-tran 2p 35n
+tran 1p 35n 0 5p
 wrdata twin.txt v(out) v(trig_src) v(vdd_ext)
 .endc
 .end

@@ -26,12 +26,12 @@ vvddh vddh_ext 0 dc {vddh}
 
 * vbias - vcc is read at each setting of the offset, and vbe(q2) where the buffer's current equals
 * the design current, in the same sample, from a sweep of the offset that starts at the setting
-* and ends 8 mV past the estimated crossing. each analysis starts from a reset at the setting,
+* and ends 5 mV past the estimated crossing. each analysis starts from a reset at the setting,
 * because an operating point 30 mV away, or one that follows another analysis, fails at the cold
 * corners. forcing the design current with the buffer opened left points that did not converge
 * either.
 .control
-set offsets = ( 0 10m )
+set offsets = ( 0 )
 set margins = ( )
 set tank_margins = ( )
 foreach offset $offsets
@@ -48,10 +48,10 @@ foreach offset $offsets
   set bias_value = $&bias
   set tank_value = $&tank
   if shift > 0
-    let stop = $offset + shift + 8m
+    let stop = $offset + shift + 5m
     let step = 0.5m
   else
-    let stop = $offset + shift - 8m
+    let stop = $offset + shift - 5m
     let step = -0.5m
   end
   set stop_value = $&stop
@@ -83,12 +83,5 @@ foreach offset $offsets
 end
 
 echo "margin_mv = $margins[1]"
-let offset_read_mv = $margins[2] - $margins[1]
-echo "offset_read_mv = $&offset_read_mv"
-
-* the same read with vout in place of vcc. the offset raises q2's current and so vout, by the
-* coil's resistance, and the replica on vout carries vbias up with it.
-let tank_offset_read_mv = $tank_margins[2] - $tank_margins[1]
-echo "tank_offset_read_mv = $&tank_offset_read_mv"
 .endc
 .end

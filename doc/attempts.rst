@@ -1,9 +1,11 @@
 Attempts on open rows
 =====================
 
-Every row of the specification that is not met yet is listed here with each attempt made on it,
-the figure that the attempt reached and the run that measured it. The row stays in
-signoff/pending until it is met. Figures are from the schematic netlists.
+Every row that is not met yet is listed here with each attempt made on it, the figure that the
+attempt reached and the run that measured it, and so is every row that was met after attempts. A
+row stays in signoff/pending until it is met. Figures of attempts 1 and 2 are from the schematic
+netlists. Later figures are from the sign-off run quoted in the README, which simulates the core
+extracted from its layout and the other blocks as schematics.
 
 fwhm
 ----
@@ -17,6 +19,8 @@ The output pulse FWHM must be 10 ps or less with a 1 GHz trigger at every corner
    sel 0. At
    ss_hot the pulse is small (51 mV at sel 0) and slow, and interpolating between sel 1 and sel 0
    puts 10 ps near 9.3 mA of Q2 current. The levers are those of peak_with_ripple below.
+2. Met. Q1 became a pair steered against Q1d from a 33 mA tail sink, cut by a one-shot kick of
+   Q3, with vhi held by a follower. The FWHM reads 3.97 to 6.49 ps, worst at ss_hot and sel 0.
 
 supply_step
 -----------
@@ -64,6 +68,8 @@ Pulses must be within 10 % of their settled peak 100 ns after the supplies are v
    gate of about 14000 um2 charged by 200 uA) and of Q3 (vq3, on 10 pF charged by 80 uA), both fed
    from the bias mirror's PMOS gate, which itself takes about 50 ns to slew. The next attempt
    charges those two nodes faster, in the bias mirror and the core.
+3. Met. itail now charges from 1.14 mA out of a PMOS mirror on vdd, vq3 from 400 uA, and vhi from
+   a source follower. startup reads 33.9 to 47.1 ns, worst at ss_cold, and vce_startup 1.45 V.
 
 peak_with_ripple
 ----------------
@@ -79,3 +85,66 @@ ripple on vcc at every corner.
    the same core. The levers left
    are a lower design current at sel 0, which costs select ratio and damping, and more coil current
    from the tail sink.
+2. Met. The tail-steered core with 33 mA of tail and Q2 at 10 mA at sel 0 reads 88.0 mV at ss_hot
+   and 118.0 to 157.3 mV at the other corners, on settled trains. With +31 mV (three sigma of
+   vbias) in series with vtap, ff_cold reads 96.3 mV.
+
+path_slope
+----------
+
+The settled shift of the pulses against vdd must stay within 0.1 ps/mV at every corner, so that
+transients keep 1 ps of the 3 ps that a 20 mV step is allowed.
+
+1. The regulated rail of supply_step attempt 2, on the schematic: -0.129 ps/mV at tt, -0.448 at
+   ss_hot and -0.067 at ff_cold, and no operating point at ss_cold. Without the rail the sign-off
+   run reads -0.514 ps/mV at ss_cold, -0.460 at ss_hot, -0.187 at tt and -0.068 and -0.046 at the
+   ff corners.
+
+vbias_sigma
+-----------
+
+Vbias - Vcc - VBE(Q2) must have a sigma of 10 mV or less under mismatch, untrimmed.
+
+1. The replica Qr on vout, fed an eighth of the selected current, with the buffer's input pair at
+   120 um2 per device. On the schematic core the sigma read 8.47 mV over 30 samples. With the core
+   extracted it read 9.77 mV over the 28 samples that converged (sink in 40 um fingers), and the
+   sign-off run reads 10.33 mV (sink in 100 um fingers, vhi on a follower). The margin is taken
+   against vcc, so it holds vout - vcc, which moves with the coil current, as well as Q2's bias
+   error. The share of each mismatch source has not been split out yet.
+
+settled_ripple
+--------------
+
+The ten measured peaks of the ripple bench must drift by 1 % or less once the 100 MHz ripple is
+fitted out.
+
+1. vhi on a follower and itail fed 1.14 mA from vdd, so that neither sags for tens of nanoseconds,
+   and ten settling periods before the ten measured ones. The sign-off run reads 1.08 % at tt and
+   sel 0, 1.04 % at tt and sel 1 and 1.07 % at ss_hot and sel 0, and 0.35 to 0.96 % in the other
+   17 runs. Before this change the same bench, reading periods 2 to 11, gave 1.1 to 2.0 % at every
+   corner.
+
+restart_peak
+------------
+
+The first pulse after the operating point and after a 10 ns pause must lie within 10 % of the
+settled peak of the same burst.
+
+1. The settled train of R5, with bursts of twelve periods, long enough to settle. The sign-off run
+   reads 10.3 % at ss_cold and sel 0, and 3.3 to 8.4 % elsewhere. Bursts of ten periods read
+   9.9 % there, because the reference pulses have not settled yet, so the bursts stay at twelve. The first pulse is the lower one, because
+   itail and vhi start from their rest values and the train's own settling, which this row
+   measures, is still about 10 % at the cold slow corner.
+
+restart_ringing
+---------------
+
+The first pulse after the operating point and after a 10 ns pause must ring by 20 % of its peak or
+less.
+
+1. No change has been aimed at this row yet. The sign-off run reads 21.4 % at ff_cold and sel 0
+   and 9.6 to 15.8 % elsewhere. The excursion is the undershoot about 240 ps after the peak, when
+   MON turns Q1 on again at the end of the one-shot. A 100 MHz trigger at ff_cold read 21.7 % on
+   every pulse in a run outside CI, so each pulse that follows a pause as long as a period rings
+   like a first pulse.
+
