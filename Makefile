@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x
 
-.PHONY: all setup netlists benches layout main test signoff delay-slope clean
+.PHONY: all setup netlists benches layout plot main test signoff delay-slope clean
 
 all: netlists layout benches
 
@@ -39,6 +39,10 @@ $(BUILD)/layout/nlqsi_core.gds: layout/nlqsi_core.tcl
 	NLQSI_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 \
 	    || { tail -20 $(@D)/magic.log; exit 1; }
 	@grep -q '^wrote ' $(@D)/magic.log || { tail -20 $(@D)/magic.log; echo "$@: Magic did not finish"; exit 1; }
+
+# the picture of the drawn core in the documents, written from the GDS and committed
+plot: $(BUILD)/layout/nlqsi_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/nlqsi_core.png
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -1,6 +1,12 @@
 citep pulse shape with the drawn core, 1 ghz trigger
 .include harness.spice
 
+* the blocks around the core, as schematics: the core's configuration judges the core alone
+.include ../build/netlist/trigger_rx.spice
+.include ../build/netlist/bias_mirror.spice
+.include ../build/netlist/vbias_gen.spice
+.include ../build/netlist/vbias_buffer.spice
+
 xdut trig en sel1 sel0 iref out vcc vdd vddh vss citep
 
 * a starting guess at the typical rest point: without it the transient's operating point at some

@@ -112,10 +112,11 @@ Findings
      - moderate
      - The rows that the specification holds on extracted transistors can pass on the schematic
        core.
-     - Not built yet. The core is still a schematic and the drawn core stands in signoff/pending.
-       Once drawn it gets a configuration of kind analog, and the pulse, ripple and supply_step
-       benches simulate its extracted netlist.
-     - none yet
+     - The core is drawn by layout/nlqsi_core.tcl in batch Magic, passes the kit's DRC and LVS in
+       signoff/nlqsi_core.toml, and every bench of signoff/citep.toml simulates its netlist
+       extracted with capacitance, with the other blocks as schematics.
+     - signoff run signoff/nlqsi_core.toml (drc, lvs, row core_fwhm, 4.08 to 6.49 ps, met). Every row of
+       signoff/citep.toml.
    * - RV1
      - serious
      - vbias follows vout through Q2 within about 70 ps, so Q2's current at each cut is the buffer's
@@ -139,3 +140,94 @@ Findings
      - q2_rest at every corner (rows q2_current_sel0 and q2_current_sel3, within 2.7 % of 10 mA and
        4.5 mA). replica_loop, the loop that sets Qr's current (row replica_phase_margin, 73.5
        degrees or more). select (row select_ratio, 1.38 to 1.50).
+   * - R5
+     - serious
+     - The peak of a 1 GHz train fell by 15 to 27 % over about 20 ns after the operating point while
+       the benches read pulses 2 to 11. In the tail-steered core that followed, it rose by 5 % over
+       25 ns at tt (136 to 143.6 mV, extracted core, sel 0), because vhi sagged by 65 mV as MON
+       drew Q1's base charge from a current-fed stack, and itail was kicked down by 7 mV through the
+       sink's gate-drain overlap when the tail's mean voltage fell, and recovered with a time
+       constant of about 10 ns.
+     - vhi comes from a source follower (MHI) whose gate sits one VGS above a tenth-scale replica of
+       the level stack, so it moves by about 10 mV. MTD takes 1.14 mA from a PMOS mirror on vdd,
+       which shortens itail's recovery to a few nanoseconds. The pulse, ripple and select benches
+       let the train settle for ten periods at a 10 ps step cap and then measure with a 1 ps cap.
+     - settled_pulse, settled_ripple and settled_select at every corner and select (pulse 0.11 to 0.55 %, select 0.42 % or less, both met; ripple 0.35 to 1.08 %, open at 1.08 % at tt and sel 0).
+   * - R6
+     - serious
+     - Operating points lost at ss_cold and ff_hot (npn13G2 thermal node), which left single runs of
+       several rows without a value. With the extracted core, transients also stopped in the first
+       picoseconds (time step too small in Q1) at some corners and selects.
+     - Every transient deck takes its own operating point first. The simulator options add 1 Gohm
+       from every node to ground and a Newton current tolerance of 1 nA (abstol), the pulse decks,
+       q2_rest and vbias_mc a starting guess at the typical rest point, and the tail sink is drawn in
+       100 um fingers (58 extracted transistors in place of 145).
+     - The sign-off run quoted in the README: every run of every bench gave its figures, at every corner, sel and mismatch sample.
+   * - R7
+     - serious
+     - select_ratio read 1.167 to 1.230 at four corners, and the lowest select's peak with ripple was
+       read on a falling train.
+     - Each select is a Q2 rest current (10 mA at sel 0, 4.5 mA at sel 3) set through the replica
+       Qr, so the span holds at every corner, and every figure is read on a settled train.
+     - select (row select_ratio, 1.274 to 1.319, met). ripple at sel 0 (row peak_with_ripple,
+       88.0 mV at ss_hot, met).
+   * - R8
+     - serious
+     - A 20 mV vdd step moves every later pulse by the same amount, 0.29 ps/mV at ss_cold over a
+       510 ps trigger-to-peak path, while the receiver alone moves 0.03 ps/mV or less.
+     - Not fixed. A regulated rail for the last driver (doc/attempts.rst, supply_step, attempt 2)
+       left 0.45 ps/mV at ss_hot and lost the operating point at ss_cold, because the core's input
+       inverter on the rail no longer tracks cut's swing, and was not merged.
+     - supply_step at every corner (rows supply_step, 10.43 ps at ss_cold, and path_slope, -0.513 ps/mV at ss_cold,
+       both open in signoff/pending).
+   * - R9
+     - moderate
+     - startup read 103 ns at ss_cold and ff_cold, and vce_startup was 45 mV from its limit at
+       ff_cold.
+     - The bias nodes of R5 start faster: itail charges from 1.14 mA in place of 480 uA, and vhi
+       from a follower.
+     - startup at every corner (rows startup, 33.9 to 48.1 ns, met, and vce_startup, 1.452 V at ss_cold, met).
+   * - R10
+     - moderate
+     - A 3-sigma error of Vbias moves Q2's rest current, and no row saw it.
+     - Rows with three times vbias_sigma (10.33 mV at tt on the extracted core, so 31 mV) in series
+       with vtap: +31 mV for the lowest select's peak with ripple at ff_cold and -31 mV for the
+       largest npn13G2 collector-emitter voltage at the highest select at ff_hot.
+     - ripple (rows peak_with_ripple_offset, 96.3 mV, met, and vce_offset, 1.314 V, met).
+   * - R11
+     - serious
+     - The first pulse after a start read 81.9 mV at tt and sel 0 against about 110 mV settled,
+       because Q1's base sat 44 mV under its running level at rest.
+     - Q1's base is driven from vhi through MON and cut by the one-shot kick of Q3, so the rest state
+       and the running state differ only by the settling of R5. The restart bench starts the
+       trigger from the operating point and again after a 10 ns pause, twelve periods each, and
+       judges the first pulse of each burst against the last two.
+     - restart at sel 0 and 3 at every corner (rows restart_peak, 3.3 to 10.3 %, open at ss_cold and sel 0, restart_delay,
+       2.48 ps or less, met, restart_ringing, 9.5 to 21.5 %, open at ff_cold and sel 0, and restart_first_peak,
+       84.2 mV at ss_hot, met).
+
+The revised core that answers R5, R7, R9 and R11 (Q1 and Q1d steered from one tail sink, a
+one-shot kick of Q3, the replica Qr on vout) and the regulated rail of R8 were reviewed before
+they were built, against the specification alone, in two rounds that worked failing cases through
+the revised plan. The written record of those cases was kept outside the repository and was lost
+before it was copied here, so it is not reproduced. The follower on vhi and the tail reference on
+vdd change the inside of the bias mirror only.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at crossings of the specification's ranges
+beyond the five locked corners (review/crossed.toml): ss transistors at -40 C with bcs passives and
+HBTs (ss_cold_bcs), ff transistors at 85 C with the low supplies and wcs passives and HBTs
+(ff_hot_low), and the receiver's skewed corners sf and fs at both ends of supply and temperature.
+{crossed_intro}
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 48
+
+   * - Block
+     - Bench
+     - Corners
+     - Result
+{crossed_rows}

@@ -7,24 +7,34 @@ on-chip coupler. The pulse is made by nonlinear Q-switching impedance (NLQSI), a
 and Babakhani, "A Nonlinear Q-Switching Impedance Technique for Picosecond Pulse Radiation in
 Silicon", IEEE Transactions on Microwave Theory and Techniques, 2016, sections II and III.
 
-An npn13G2 (Q1) pulls a set current through the 40 pH tank coil. On the trigger's falling edge the
-discharge device Q3 empties Q1's base, the tank current is cut within a few picoseconds, and the
-energy stored in the coil kicks the tank node (vout) upward. A second npn13G2 (Q2), with its emitter
-on vout and its base and collector on vbias, conducts at rest and keeps the tank overdamped. It turns
-off while vout rises, so one underdamped half-cycle forms, and turns on again as vout falls back,
-which kills the ringing. The amplitude select sets Q2's rest current through vbias. A one-emitter
-replica of Q2 (Qr) sits beside it in the core, also with its emitter on vout. The Vbias generator
-feeds it an eighth of the selected current, made from the reference current and an rppd ratio, and
-the buffer holds vbias at the replica's base, so Q2 carries eight times the replica's current at
-every corner and whatever the trigger's duty.
+Q1 (two npn13G2 of Nx 8) carries the coil current of the 40 pH tank. Its emitters share a tail with
+a dummy pair Q1d, whose collectors go to vcc, and an NMOS sink of about 33 mA sets the tail current, so the
+coil current does not depend on Q1's base drive. At rest the switch MON holds Q1's base at vhi,
+300 mV above Q1d's base level vmid, and Q1 takes the whole tail. On the trigger's falling edge the
+core's last driver turns MON off and kicks the discharge device Q3 through a capacitor, Q3 empties
+Q1's base within a few picoseconds, the tail moves to Q1d, and the energy stored in the coil kicks
+the tank node (vout) upward. A one-shot ends the kick after about 170 ps and MON turns Q1 on again.
+A second npn13G2 (Q2), with its emitter on vout and its base and collector on vbias, conducts at
+rest and keeps the tank overdamped. It turns off while vout rises, so one underdamped half-cycle
+forms, and turns on again as vout falls back, which kills the ringing. The amplitude select sets
+Q2's rest current. A one-emitter replica of Q2 (Qr) sits beside it in the core, also with its
+emitter on vout. The Vbias generator feeds Qr an eighth of the selected current, made from the
+reference current and an rppd ratio, and the buffer holds vbias at Qr's base, so Q2 carries eight
+times Qr's current at every corner and whatever the trigger's duty.
+
+The bias mirror makes the core's levels from the reference current. A source follower from vddh
+holds vhi within about 10 mV while MON recharges Q1's base every period, and the tail reference
+MTD takes 1.14 mA from a PMOS mirror on vdd, so both nodes settle within a few periods after the
+trigger starts.
 
 ```
         vdd 1.2 V                      vcc 1.0 V            vddh 3.3 V
            |                               |                    |
 trig -[200R]-+-||-[trigger_rx]--cut----> [nlqsi_core] <--vbias-- [vbias_buffer] <--vrep--+-- [vbias_gen] <--sel1,sel0
 en ----------------^  ^--ok-- hold-->    last driver, Q3,    |                            |   replica current,
-                      |                  Q1, Q2, Qr, --------|----------------vrep--------+   valid detector (ok)
-iref --> [bias_mirror] --vref_q1, vq3--> de-Q networks       +-----------------------------------vbias--^
+                      |                  Q1, Q1d, Q2, Qr, ---|----------------vrep--------+   valid detector (ok)
+iref --> [bias_mirror] --vhi, vmid,----> tail sink, de-Q     +-----------------------------------vbias--^
+               |         itail, vq3      networks
                +-- bias currents for the receiver and the generator
                                      vout |
                                       [tank_coupler]  L1 40 pH, L2 37 pH, k 0.45, Q 20, 10 pH return
@@ -41,74 +51,95 @@ iref --> [bias_mirror] --vref_q1, vq3--> de-Q networks       +------------------
 | iref | input | 100 uA sourced into the pin | reference current from vddh |
 | out | output | pulse into 50 ohm | hot end of the coupler secondary, the other end on vss |
 | vcc | supply | 1.0 V +-5 % | tank supply |
-| vdd | supply | 1.2 V +-10 % | trigger receiver and last driver |
+| vdd | supply | 1.2 V +-10 % | trigger receiver, last driver and tail reference |
 | vddh | supply | 3.3 V +-10 % | bias mirror, Vbias generator and buffer |
 | vss | ground | | common ground |
 
-With en low the die draws current from vcc (the bleed sink in the core takes more than Q2's rest
-current), so a vcc regulator that only sources is sufficient.
+With en low Q1d keeps drawing the tail current from vcc, more than Q2's rest current, so a vcc
+regulator that only sources is sufficient.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/citep.toml` on the schematic netlists
-(every block as transistors, estimated wire loads, no layout extracted), at the five corners of the
-specification: tt at 27 C, ss with wcs passives and HBTs at low supplies at -40 C and 85 C, and ff
-with bcs at high supplies at -40 C and 85 C. Worst is the worst value over corners and selects, and
-Where names its corner. Every operating point of that run converged, and the one row that reads
-"not measured" has no bench yet. Rows that the specification holds on extracted transistors are met
-here on the schematic only, because the core is not drawn yet. The spec check of that run is OPEN
-once signoff/pending is read. Its lock check fails, because the locked limits of the drawn core
-(signoff/nlqsi_core.limits.toml) are not in this tree, so the verdict is SIGNOFF FAIL.
+Every figure below comes from one run of `.ci/run` on a clean clone (the last CI run on record, listed below with its CPU time). Every bench of
+signoff/citep.toml simulates the whole circuit with the core (nlqsi_core) extracted from its layout
+with capacitance, and the receiver, the bias mirror, the Vbias generator and its buffer as
+schematics, at the five corners of the specification: tt at 27 C, ss with wcs passives and HBTs at
+low supplies at -40 C and 85 C, and ff with bcs at high supplies at -40 C and 85 C. signoff prints
+"met on the schematic" for every row of that configuration because those four blocks are not
+drawn. Pulse figures are read on a settled train, after ten periods at 1 GHz. Worst is the worst
+value over corners and selects, and Where names its corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output pulse FWHM, 1 GHz trigger, extracted core | at most 10 | 10.509 | ps | ss_hot sel=0 | 3.9889 | 10.509 | missed on the schematic |
-| Output pulse FWHM, stretch goal, extracted core | at most 6 | 10.509 | ps | ss_hot sel=0 | 3.9889 | 10.509 | missed on the schematic (stretch) |
-| Largest excursion after the main lobe, share of peak, extracted core | at most 20 | 14.417 | % | ff_cold sel=0 | 6.4578 | 14.417 | met on the schematic |
-| Largest excursion after the main lobe, stretch goal, extracted core | at most 10 | 14.417 | % | ff_cold sel=0 | 6.4578 | 14.417 | missed on the schematic (stretch) |
-| Total supply power, highest select, 1 GHz trigger, schematic | at most 65 | 49.161 | mW | tt sel=3 | 49.161 | 49.161 | met on the schematic |
-| Smallest output peak into 50 ohm, lowest select, vcc ripple, extracted core | at least 80 | 51.351 | mV | ss_hot sel=0 | 51.351 | 118.52 | missed on the schematic |
-| Largest collector-emitter voltage of any npn13G2, vcc ripple, extracted core | at most 1.6 | 1.3491 | V | ss_cold sel=0 | 1.161 | 1.3491 | met on the schematic |
-| Peak at the highest select over peak at the lowest select | at least 1.25 | 1.3791 |  | ff_hot | 1.3791 | 1.4956 | met on the schematic |
-| Output peak-time shift after a 20 mV step on vdd, extracted core | at most 3 | 9.9739 | ps | ss_cold | 1.2374 | 9.9739 | missed on the schematic |
-| Sigma of Vbias - Vcc - VBE(Q2) under mismatch, untrimmed, schematic | at most 10 | 8.4654 | mV | tt, sigma of 30 samples | 8.4654 | 8.4654 | met on the schematic |
-| Whole circuit: periods right of 2 with enable low and 8 with enable high, typical corner | at least 10 | 10 |  | tt | 10 | 10 | met on the schematic |
-| Whole circuit: periods right of 2 with enable low and 8 with enable high, every corner | at least 10 | 10 |  | tt | 10 | 10 | met on the schematic |
-| Vbias buffer loop phase margin with its decoupling and the core as load | at least 55 | 75.716 | deg | ss_cold sel=0 | 75.716 | 78.085 | met on the schematic |
-| Time from supplies valid to pulses within 10% of their settled peak | at most 100 | 106.05 | ns | ss_cold | 68.945 | 106.05 | missed on the schematic |
-| Largest collector-emitter voltage of any npn13G2 while the supplies ramp, highest select | at most 1.6 | 1.568 | V | ss_cold | 1.1618 | 1.568 | met on the schematic |
-| Model peak against the transistors, selects not used in the fit | at most 10 |  | % |  |  |  | not measured |
-| Q2 rest current at the lowest select, design 10 mA within 15 % over temperature | at least 8.5, at most 11.5 | 10.268 | mA | ff_cold sel=0 | 9.802 | 10.268 | met on the schematic |
-| Q2 rest current at the highest select, design 4.5 mA within 15 % over temperature | at least 3.825, at most 5.175 | 4.4127 | mA | ss_hot sel=3 | 4.4127 | 4.5672 | met on the schematic |
-| Q2's VT/I + R_E at its rest current, at most half the tank impedance of 28 ohm | at most 14 | 11.594 | ohm | ss_hot sel=3 | 4.3753 | 11.594 | met on the schematic |
-| Coil current at rest, I_Q1 - I_Q2, positive with room for the kick | at least 10 | 16.645 | mA | ss_hot sel=0 | 16.645 | 24.312 | met on the schematic |
-| The supply-step deck with a 0 mV step, run against its twin | at most 0.1 | 0 | ps | tt vstep=0 | 0 | 0 | met on the schematic |
-| A 10 mV offset in series with vtap, as read by the vbias_mc figure | at least 9.5, at most 10.5 | 12.97 | mV | ff_cold sel=0 | 11.109 | 12.97 | missed on the schematic |
-| Q2 current on a settled 1 GHz train against its rest current, lowest select | at least -3, at most 3 | -0.11963 | % | ff_hot sel=0 | -0.11963 | 0.0056394 | met on the schematic |
-| Phase margin of the loop that sets the replica current, with the core as load | at least 55 | 73.461 | deg | ff_hot sel=0 | 73.461 | 80.559 | met on the schematic |
-| Trigger stopped, 20 mV step on vdd: no lobe reaches the 40 mV that counts as a pulse | at most 40 | 3.3152 | mV | ff_cold | 3.2435 | 3.3152 | met on the schematic |
-| Current that the die draws from the vcc supply with enable low, lowest select | at least 1 | 12.154 | mA | ff_hot sel=0 | 12.154 | 14.986 | met on the schematic |
-| Largest npn13G2 collector-emitter voltage while vddh ramps last, over 300 ns | at most 1.6 | 1.3599 | V | ss_cold | 1.1747 | 1.3599 | met on the schematic |
-| Receiver delay from the trigger's falling zero crossing to cut, change per mV of vdd | at least -0.05, at most 0.05 | 0.028725 | ps/mV | ff_hot | -0.0018 | 0.028725 | met on the schematic |
+| Output pulse FWHM, 1 GHz trigger, extracted core | at most 10 | 6.4864 | ps | ss_hot sel=0 | 3.9698 | 6.4864 | met |
+| Output pulse FWHM, stretch goal, extracted core | at most 6 | 6.4864 | ps | ss_hot sel=0 | 3.9698 | 6.4864 | missed (stretch) |
+| Largest excursion after the main lobe, share of peak, extracted core | at most 20 | 18.78 | % | ff_cold sel=0 | 7.1188 | 18.78 | met |
+| Largest excursion after the main lobe, stretch goal, extracted core | at most 10 | 18.78 | % | ff_cold sel=0 | 7.1188 | 18.78 | missed (stretch) |
+| Total supply power, highest select, 1 GHz trigger, schematic | at most 65 | 63.832 | mW | tt sel=3 | 63.832 | 63.832 | met |
+| Smallest output peak into 50 ohm, lowest select, vcc ripple, extracted core | at least 80 | 87.996 | mV | ss_hot sel=0 | 87.996 | 157.3 | met |
+| Largest collector-emitter voltage of any npn13G2, vcc ripple, extracted core | at most 1.6 | 1.4459 | V | ss_cold sel=3 | 1.2659 | 1.4459 | met |
+| Peak at the highest select over peak at the lowest select | at least 1.25 | 1.2739 |  | ss_cold | 1.2739 | 1.3188 | met |
+| Output peak-time shift after a 20 mV step on vdd, extracted core | at most 3 | 10.43 | ps | ss_cold | 1.6596 | 10.43 | missed, in signoff/pending |
+| Sigma of Vbias - Vcc - VBE(Q2) under mismatch, untrimmed, schematic | at most 10 | 10.327 | mV | tt, sigma of 30 samples | 10.327 | 10.327 | missed, in signoff/pending |
+| Whole circuit: periods right of 2 with enable low and 8 with enable high, typical corner | at least 10 | 10 |  | tt | 10 | 10 | met |
+| Whole circuit: periods right of 2 with enable low and 8 with enable high, every corner | at least 10 | 10 |  | tt | 10 | 10 | met |
+| Vbias buffer loop phase margin with its decoupling and the core as load | at least 55 | 75.434 | deg | ss_cold sel=0 | 75.434 | 77.807 | met |
+| Time from supplies valid to pulses within 10% of their settled peak | at most 100 | 48.058 | ns | ss_cold | 33.934 | 48.058 | met |
+| Largest collector-emitter voltage of any npn13G2 while the supplies ramp, highest select | at most 1.6 | 1.4517 | V | ss_cold | 1.2739 | 1.4517 | met |
+| Model peak against the transistors, selects not used in the fit | at most 10 |  | % |  |  |  | not measured, no bench yet |
+| Spread of the three measured peaks of the pulse bench, share of their mean | at most 1 | 0.54927 | % | tt sel=0 | 0.10617 | 0.54927 | met |
+| Drift of the ten measured peaks of the ripple bench, the 100 MHz ripple fitted out | at most 1 | 1.077 | % | tt sel=0 | 0.34574 | 1.077 | missed, in signoff/pending |
+| Spread of the measured peaks of the select bench, worse select | at most 1 | 0.41948 | % | tt | 0.10619 | 0.41948 | met |
+| Smallest settled peak with vcc ripple, lowest select, +31 mV (+3 sigma of vbias) in series with vtap | at least 80 | 96.344 | mV | ff_cold sel=0 vtap_offset=0.031 | 96.344 | 96.344 | met |
+| Largest npn13G2 collector-emitter voltage with vcc ripple, highest select, -31 mV (-3 sigma of vbias) in series with vtap | at most 1.6 | 1.3137 | V | ff_hot sel=3 vtap_offset=-0.031 | 1.3137 | 1.3137 | met |
+| First pulse after the operating point and after a 10 ns pause, off the settled peak | at most 10 | 10.28 | % | ss_cold sel=0 | 3.2876 | 10.28 | missed, in signoff/pending |
+| First pulse after the operating point and after a 10 ns pause, off the settled peak time | at most 3 | 2.4832 | ps | ff_hot sel=0 | 0.053795 | 2.4832 | met |
+| Ringing of the first pulse after the operating point and after a 10 ns pause | at most 20 | 21.458 | % | ff_cold sel=0 | 9.5177 | 21.458 | missed, in signoff/pending |
+| Smallest first pulse after a pause, lowest select | at least 80 | 84.237 | mV | ss_hot sel=0 | 84.237 | 144.31 | met |
+| Settled shift of the pulses against vdd after a 20 mV step on vdd, trigger to peak | at least -0.1, at most 0.1 | -0.51329 | ps/mV | ss_cold | -0.51329 | -0.046449 | missed, in signoff/pending |
+| Q2 rest current at the lowest select, design 10 mA within 15 % over temperature | at least 8.5, at most 11.5 | 10.466 | mA | ff_cold sel=0 | 9.9006 | 10.466 | met |
+| Q2 rest current at the highest select, design 4.5 mA within 15 % over temperature | at least 3.825, at most 5.175 | 4.6252 | mA | ff_cold sel=3 | 4.4418 | 4.6252 | met |
+| Q2's VT/I + R_E at its rest current, at most half the tank impedance of 28 ohm | at most 14 | 11.473 | ohm | ss_hot sel=3 | 4.2531 | 11.473 | met |
+| Coil current at rest, I_Q1 - I_Q2, positive with room for the kick | at least 10 | 21.238 | mA | ss_hot sel=0 | 21.238 | 30.464 | met |
+| The supply-step deck with a 0 mV step, run against its twin | at most 0.1 | 0 | ps | tt vstep=0 | 0 | 0 | met |
+| A 10 mV offset in series with vtap, as read by the vbias_mc figure | at least 9.5, at most 10.5 | 13.056 | mV | ff_cold sel=0 | 11.121 | 13.056 | missed, in signoff/pending |
+| A 10 mV offset in series with vtap, as read by the vbias_mc figure with vout in place of vcc | at least 9.5, at most 10.5 | 9.9491 | mV | ss_hot sel=0 | 9.9491 | 9.9737 | met |
+| Q2 current on a settled 1 GHz train against its rest current, lowest select | at least -3, at most 3 | -0.27163 | % | ff_cold sel=0 | -0.27163 | -0.15025 | met |
+| Phase margin of the loop that sets the replica current, with the core as load | at least 55 | 73.463 | deg | ff_hot sel=0 | 73.463 | 80.563 | met |
+| Trigger stopped, 20 mV step on vdd: no lobe reaches the 40 mV that counts as a pulse | at most 40 | 3.6704 | mV | ff_cold | 3.5838 | 3.6704 | met |
+| Current that the die draws from the vcc supply with enable low, lowest select | at least 1 | 17.441 | mA | ss_hot sel=0 | 17.441 | 19.912 | met |
+| Largest npn13G2 collector-emitter voltage while vddh ramps last, over 300 ns | at most 1.6 | 1.454 | V | ss_cold | 1.2848 | 1.454 | met |
+| Receiver delay from the trigger's falling zero crossing to cut, change per mV of vdd | at least -0.05, at most 0.05 | 0.030375 | ps/mV | ff_hot | -0.00775 | 0.030375 | met |
 
-The whole sign-off took 35 minutes of wall time and 68 CPU minutes on 2 cores. The longest single
-simulation is the startup bench (130 ns of the whole circuit from zero supplies), at about 120 CPU
-seconds per corner. A vbias_mc run (four DC sweeps of the whole circuit) takes about 13 CPU seconds,
-so its 30 mismatch samples take about 400, and a q2_train run (20 ns at 1 GHz) about 20.
+The drawn core, on its own configuration (signoff/nlqsi_core.toml): DRC and LVS clean, extraction with capacitance, and core_fwhm (FWHM at sel 0 with the drawn core extracted, at most 10 ps) met at 4.08 to 6.49 ps, worst at ss_hot, so that configuration ends SIGNOFF PASS. The drawn core measures 723 by 419 um (3.03e5 um2 of layout area as signoff reports it), most of it the vcc bank of 30 cap_cmim units and the other capacitor fields.
 
+The rows still missed stand in signoff/pending with their figures, and doc/attempts.rst records
+each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
+
+{cpu}
+
+### Trigger rate
+
+The pulse rows hold for a continuous 1 GHz sine. After the trigger stops, for any length of time,
+the first pulses are judged by the restart bench (first pulse after the operating point and after a
+10 ns pause): the first pulse reaches 84 mV or more at sel 0, and its time lies within 2.7 ps of
+the settled pulses. Its ringing reads 21.4 % at ff_cold and sel 0, over the 20 % row, and a
+100 MHz trigger at ff_cold rang 21.7 % on every pulse (a run outside CI, on the netlists before
+the last change to the bias mirror), so no trigger rate below 1 GHz is stated yet. The lowest
+stated rate is 1 GHz, with bursts that start from any pause, until restart_ringing is met.
 
 ## Set-up and use
 
-The project needs ngspice, xschem, Python 3 with NumPy and pytest, the IHP SG13G2 kit under
-$PDK_ROOT, and signoff, the project's sign-off command. signoff judges every row of the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in signoff/pending.
+The project needs ngspice, xschem, Magic, KLayout's Python module (for the kit's npn13G2 PCells),
+Python 3 with NumPy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and signoff, the project's
+sign-off command. signoff judges every row of the specification, runs the kit's DRC and LVS on the
+drawn core, and extracts it. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 Run the whole circuit at the typical corner and print its figures:
 
     make setup main
 
-Run the measurement tests and the whole sign-off (what CI runs):
+Run the measurement tests and the whole sign-off of both configurations (what CI runs):
 
     make setup test
 
@@ -122,7 +153,16 @@ circuit with the extracted core and the other blocks as schematics) run from sig
     signoff sim signoff/nlqsi_core.toml core_pulse --corner tt
 
 `make delay-slope` sweeps the trigger-to-cut delay of the receiver against vdd at every corner and
-writes the slopes to doc/delay_slope.txt.
+writes the slopes to doc/delay_slope.txt. review/crossed.toml adds crossed corners for runs outside
+CI (`signoff sim review/crossed.toml BENCH --corner NAME`), and the design review lists what they
+gave.
+
+Two faults are planted in copies of the project during the sign-off: RSET of the Vbias generator
+drawn with its width and length swapped (tests/cases/faults/rset_swapped.patch, caught by the Q2
+rest-current row) and a missing Via1 between Q2's bases and the vbias strap in the layout script
+(tests/cases/faults/q2_via_missing.patch, caught by LVS).
+
+![Drawn core](doc/nlqsi_core.png)
 
 ## Layout of the repository
 
@@ -132,7 +172,8 @@ writes the slopes to doc/delay_slope.txt.
 | layout/ | the drawn core as a Magic Tcl script |
 | spice/ | top level and the lumped tank and coupler, hand-written SPICE |
 | bench/ | ngspice testbenches and the package fixture |
-| measure/ | pulse measurements (FWHM, ringing, peak, peak time, pulse count, settle time) |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, attempts on open rows, the receiver delay record |
+| measure/ | pulse measurements (FWHM, ringing, peak, peak time, pulse count, settle time) and the loop-gain breaker |
+| tests/ | pytest tests of the measurements, with their inputs and the planted faults in tests/cases/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| review/ | the crossed-corner configuration, run outside CI |
+| doc/ | design review, design failures, attempts on open rows, the receiver delay record, the layout plot |
