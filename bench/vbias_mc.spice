@@ -1,11 +1,12 @@
-citep vbias - vcc - vbe(q2) at the design current, under mismatch
+citep vbias - vcc - vbe(q2) at the design current, under mismatch, and its change with 10 mv in series with vtap
 .include harness.spice
 
 * design rest current of q2 at each select
 .param iq2_sel0=10m iq2_sel1=8m iq2_sel2=6m iq2_sel3=4.5m
 .param iq2_design={sel==0 ? iq2_sel0 : sel==1 ? iq2_sel1 : sel==2 ? iq2_sel2 : iq2_sel3}
-.param sel=0 vtap_offset=0
+.param sel=0 vtap_offset=0 offset_read=0
 .csparam iforce_design={iq2_design}
+.csparam offset_read={offset_read}
 
 xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap_gen vtap_buf vbias_drv vbias citep_die
 
@@ -31,7 +32,12 @@ vvddh vddh_ext 0 dc {vddh}
 * corners. forcing the design current with the buffer opened left points that did not converge
 * either.
 .control
-set offsets = ( 0 )
+* the mismatch samples need the first setting only
+if offset_read > 0
+  set offsets = ( 0 10m )
+else
+  set offsets = ( 0 )
+end
 set margins = ( )
 set tank_margins = ( )
 foreach offset $offsets
@@ -83,5 +89,14 @@ foreach offset $offsets
 end
 
 echo "margin_mv = $margins[1]"
+if offset_read > 0
+  let offset_read_mv = $margins[2] - $margins[1]
+  echo "offset_read_mv = $&offset_read_mv"
+
+  * the same read with vout in place of vcc. the offset raises q2's current and so vout, by the
+  * coil's resistance, and the replica on vout carries vbias up with it.
+  let tank_offset_read_mv = $tank_margins[2] - $tank_margins[1]
+  echo "tank_offset_read_mv = $&tank_offset_read_mv"
+end
 .endc
 .end

@@ -220,7 +220,13 @@ Each block's shortest bench was run once, outside CI, at crossings of the specif
 beyond the five locked corners (review/crossed.toml): ss transistors at -40 C with bcs passives and
 HBTs (ss_cold_bcs), ff transistors at 85 C with the low supplies and wcs passives and HBTs
 (ff_hot_low), and the receiver's skewed corners sf and fs at both ends of supply and temperature.
-{crossed_intro}
+The runs used the netlists of the sign-off run quoted in the README, with the core extracted. Two
+cases failed. The receiver's delay
+slope reads -0.059 ps/mV at sf_cold (vdd 1.08 V, -40 C), past the 0.05 ps/mV of row delay_slope,
+and q2_rest lost its operating point at fs_cold and sel 2. Neither corner is among the locked
+ones, so no row covers them yet, and both are listed here and in the README as open cases. The
+power row, which the specification holds at the typical corner only, was not judged at these
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -230,4 +236,29 @@ HBTs (ss_cold_bcs), ff transistors at 85 C with the low supplies and wcs passive
      - Bench
      - Corners
      - Result
-{crossed_rows}
+   * - trigger_rx
+     - rx_delay
+     - all six
+     - delay 372 to 408 ps, slope -0.011 to +0.041 ps/mV, and -0.059 ps/mV at sf_cold (failed)
+   * - whole circuit
+     - idle
+     - all six
+     - largest lobe 3.6 mV with the trigger stopped (row 40 mV)
+   * - bias_mirror, vbias_gen
+     - q2_rest
+     - all six
+     - Q2 9.98 to 10.20 mA at sel 0 and 4.47 to 4.52 mA at sel 3, coil current 20.9 mA or more;
+       no operating point at fs_cold and sel 2 (failed)
+   * - vbias_buffer
+     - buffer_loop
+     - ss_cold_bcs, ff_hot_low
+     - phase margin 76.1 to 77.9 degrees
+   * - vbias_gen
+     - replica_loop
+     - ss_cold_bcs, ff_hot_low
+     - phase margin 75.2 to 79.2 degrees
+   * - nlqsi_core
+     - pulse at sel 0 and 3
+     - ss_cold_bcs, ff_hot_low
+     - FWHM 4.35 to 5.45 ps, ringing 14.5 % or less, peak 116.7 mV or more at sel 0, settled within
+       0.55 %

@@ -245,3 +245,33 @@ Time step too small at the start of a coarse transient
 npn13G2, because the first step follows the print step. `tran 1p 14.6n 0 10p` keeps the 1 ps
 first step and caps the step at 10 ps, and a PULSE source with a corner every picosecond from
 9.9 ns caps it at 1 ps over the measured periods.
+
+Tail reference without headroom at ss
+-------------------------------------
+
+The first tail reference on vdd used a PMOS diode of five 4 um by 2 um units at 20 uA each. At ss
+and 1.08 V of vdd that diode needs about 1.08 V of source-gate voltage, so the NMOS that feeds it
+ran out of drain voltage and the tail current fell. itail sat 47 mV low at ss_hot and the settled
+peak at sel 0 read 73 mV (whole circuit, core extracted). Units of 20 um by 1 um bring the diode's
+source-gate voltage near 0.55 V at ss_hot, and the sel 0 peak reads 88 mV there.
+
+Transients that stop in their first picoseconds
+-----------------------------------------------
+
+After the sink and the tail reference were redrawn, 4 to 15 of the 20 pulse runs stopped within
+the first 0.2 ps with a time step too small in Q1, depending on the simulator options, and one of
+them moved from failing to passing or back with each small change of the circuit. The same runs
+with the trigger held at 0 V failed the same way, so the cause is the handoff from the operating
+point and not the stimulus. A relative tolerance of 2e-4 mended some runs and broke others. A
+Newton current tolerance (abstol) of 1 nA in place of 1 pA converged every case tried, at every
+corner and select. It is 50 times below the smallest bias current of the design (a 20 uA unit).
+The transient's own operating point still failed at ff_cold and sel 1, with the separate op before
+it converging, so the pulse decks and q2_rest now carry a starting guess at the typical rest
+point.
+
+Power over budget with the revised bias
+---------------------------------------
+
+The follower's 200 uA replica and a tail of 34.6 mA put the typical power at the highest select at
+65.45 mW, over the 65 mW row. The tail reference went from 60 to 57 units (33 mA of tail), which
+reads 63.8 mW, with the sel 0 peak at ss_hot at 88 mV.

@@ -111,7 +111,11 @@ value over corners and selects, and Where names its corner.
 | Largest npn13G2 collector-emitter voltage while vddh ramps last, over 300 ns | at most 1.6 | 1.454 | V | ss_cold | 1.2848 | 1.454 | met |
 | Receiver delay from the trigger's falling zero crossing to cut, change per mV of vdd | at least -0.05, at most 0.05 | 0.030375 | ps/mV | ff_hot | -0.00775 | 0.030375 | met |
 
-The drawn core, on its own configuration (signoff/nlqsi_core.toml): DRC and LVS clean, extraction with capacitance, and core_fwhm (FWHM at sel 0 with the drawn core extracted, at most 10 ps) met at 4.08 to 6.49 ps, worst at ss_hot, so that configuration ends SIGNOFF PASS. The drawn core measures 723 by 419 um (3.03e5 um2 of layout area as signoff reports it), most of it the vcc bank of 30 cap_cmim units and the other capacitor fields.
+The drawn core, on its own configuration (signoff/nlqsi_core.toml), is DRC and LVS clean, is
+extracted with capacitance, and meets core_fwhm (FWHM at sel 0 with the drawn core extracted, at
+most 10 ps) at 4.08 to 6.49 ps, worst at ss_hot, so that configuration ends SIGNOFF PASS. The
+core measures 723 by 419 um (3.03e5 um2 of layout area as signoff reports it), most of it the vcc
+bank of 30 cap_cmim units and the other capacitor fields.
 
 The rows still missed stand in signoff/pending with their figures, and doc/attempts.rst records
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
@@ -122,7 +126,7 @@ each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is n
 
 The pulse rows hold for a continuous 1 GHz sine. After the trigger stops, for any length of time,
 the first pulses are judged by the restart bench (first pulse after the operating point and after a
-10 ns pause): the first pulse reaches 84 mV or more at sel 0, and its time lies within 2.7 ps of
+10 ns pause): the first pulse reaches 84 mV or more at sel 0, and its time lies within 2.5 ps of
 the settled pulses. Its ringing reads 21.4 % at ff_cold and sel 0, over the 20 % row, and a
 100 MHz trigger at ff_cold rang 21.7 % on every pulse (a run outside CI, on the netlists before
 the last change to the bias mirror), so no trigger rate below 1 GHz is stated yet. The lowest
@@ -154,8 +158,11 @@ circuit with the extracted core and the other blocks as schematics) run from sig
 
 `make delay-slope` sweeps the trigger-to-cut delay of the receiver against vdd at every corner and
 writes the slopes to doc/delay_slope.txt. review/crossed.toml adds crossed corners for runs outside
-CI (`signoff sim review/crossed.toml BENCH --corner NAME`), and the design review lists what they
-gave.
+CI (`signoff sim review/crossed.toml BENCH --corner NAME`). At those corners the receiver's delay
+slope reads -0.059 ps/mV at sf_cold, past the 0.05 ps/mV of its row, and q2_rest loses its
+operating point at fs_cold and sel 2. Both stand in signoff/pending, and the design review lists
+every crossed-corner result. `make plot` writes doc/nlqsi_core.png, the picture of the drawn core
+below, from the GDS.
 
 Two faults are planted in copies of the project during the sign-off: RSET of the Vbias generator
 drawn with its width and length swapped (tests/cases/faults/rset_swapped.patch, caught by the Q2
