@@ -142,8 +142,8 @@ restart_ringing
 The first pulse after the operating point and after a 10 ns pause must ring by 20 % of its peak or
 less.
 
-1. No change has been aimed at this row yet. The sign-off run reads 21.4 % at ff_cold and sel 0
-   and 9.6 to 15.8 % elsewhere. The excursion is the undershoot about 240 ps after the peak, when
+1. No change has been aimed at this row yet. The sign-off run reads 21.5 % at ff_cold and sel 0
+   and 9.5 to 15.8 % elsewhere. The excursion is the undershoot about 240 ps after the peak, when
    MON turns Q1 on again at the end of the one-shot. A 100 MHz trigger at ff_cold read 21.7 % on
    every pulse in a run outside CI, so each pulse that follows a pause as long as a period rings
    like a first pulse.

@@ -198,10 +198,12 @@ Findings
      - serious
      - The first pulse after a start read 81.9 mV at tt and sel 0 against about 110 mV settled,
        because Q1's base sat 44 mV under its running level at rest.
-     - Q1's base is driven from vhi through MON and cut by the one-shot kick of Q3, so the rest state
-       and the running state differ only by the settling of R5. The restart bench starts the
-       trigger from the operating point and again after a 10 ns pause, twelve periods each, and
-       judges the first pulse of each burst against the last two.
+     - Q1's base is driven from the follower-held vhi through MON and cut by the one-shot kick of
+       Q3, so it starts each cut from the same level at rest and in a running train. The first
+       pulse still differs by the train's own settling (itail, vhi and the HBTs' self-heating),
+       most at ss_cold. The restart bench starts the trigger from the operating point and again
+       after a 10 ns pause, twelve periods each, and judges the first pulse of each burst against
+       the last two.
      - restart at sel 0 and 3 at every corner (rows restart_peak, 3.3 to 10.3 %, open at ss_cold and sel 0, restart_delay,
        2.48 ps or less, met, restart_ringing, 9.5 to 21.5 %, open at ff_cold and sel 0, and restart_first_peak,
        84.2 mV at ss_hot, met).

@@ -60,14 +60,14 @@ regulator that only sources is sufficient.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (the last CI run on record, listed below with its CPU time). Every bench of
-signoff/citep.toml simulates the whole circuit with the core (nlqsi_core) extracted from its layout
-with capacitance, and the receiver, the bias mirror, the Vbias generator and its buffer as
-schematics, at the five corners of the specification: tt at 27 C, ss with wcs passives and HBTs at
-low supplies at -40 C and 85 C, and ff with bcs at high supplies at -40 C and 85 C. signoff prints
-"met on the schematic" for every row of that configuration because those four blocks are not
-drawn. Pulse figures are read on a settled train, after ten periods at 1 GHz. Worst is the worst
-value over corners and selects, and Where names its corner.
+Every figure below comes from the last run of `.ci/run` on a clean clone, whose CPU time is given
+below. Every bench of signoff/citep.toml simulates the whole circuit with the core (nlqsi_core)
+extracted from its layout with capacitance, and the receiver, the bias mirror, the Vbias generator
+and its buffer as schematics, at the five corners of the specification: tt at 27 C, ss with wcs
+passives and HBTs at low supplies at -40 C and 85 C, and ff with bcs at high supplies at -40 C and
+85 C. signoff prints "met on the schematic" for every row of that configuration because those four
+blocks are not drawn. Pulse figures are read on a settled train, after ten periods at 1 GHz. Worst
+is the worst value over corners and selects, and Where names its corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -102,8 +102,8 @@ value over corners and selects, and Where names its corner.
 | Q2's VT/I + R_E at its rest current, at most half the tank impedance of 28 ohm | at most 14 | 11.473 | ohm | ss_hot sel=3 | 4.2531 | 11.473 | met |
 | Coil current at rest, I_Q1 - I_Q2, positive with room for the kick | at least 10 | 21.238 | mA | ss_hot sel=0 | 21.238 | 30.464 | met |
 | The supply-step deck with a 0 mV step, run against its twin | at most 0.1 | 0 | ps | tt vstep=0 | 0 | 0 | met |
-| A 10 mV offset in series with vtap, as read by the vbias_mc figure | at least 9.5, at most 10.5 | 13.056 | mV | ff_cold sel=0 | 11.121 | 13.056 | missed, in signoff/pending |
-| A 10 mV offset in series with vtap, as read by the vbias_mc figure with vout in place of vcc | at least 9.5, at most 10.5 | 9.9491 | mV | ss_hot sel=0 | 9.9491 | 9.9737 | met |
+| A 10 mV offset in series with vtap, as read by the vbias_mc figure | at least 9.5, at most 10.5 | 13.056 | mV | ff_cold offset_read=1 sel=0 | 11.121 | 13.056 | missed, in signoff/pending |
+| A 10 mV offset in series with vtap, as read by the vbias_mc figure with vout in place of vcc | at least 9.5, at most 10.5 | 9.9491 | mV | ss_hot offset_read=1 sel=0 | 9.9491 | 9.9737 | met |
 | Q2 current on a settled 1 GHz train against its rest current, lowest select | at least -3, at most 3 | -0.27163 | % | ff_cold sel=0 | -0.27163 | -0.15025 | met |
 | Phase margin of the loop that sets the replica current, with the core as load | at least 55 | 73.463 | deg | ff_hot sel=0 | 73.463 | 80.563 | met |
 | Trigger stopped, 20 mV step on vdd: no lobe reaches the 40 mV that counts as a pulse | at most 40 | 3.6704 | mV | ff_cold | 3.5838 | 3.6704 | met |
@@ -120,17 +120,22 @@ bank of 30 cap_cmim units and the other capacitor fields.
 The rows still missed stand in signoff/pending with their figures, and doc/attempts.rst records
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
 
-{cpu}
+One whole CI run (`time .ci/run` on a clean clone, which runs the tests and both configurations)
+took 187.0 user CPU minutes and 25.6 minutes of wall time on 8 cores. That is over the budget of
+150 user CPU minutes. An earlier run of the same benches, before the last changes to the core's
+configuration and to vbias_mc, took 144.6 user CPU minutes and 20.1 minutes, and the benches that
+did not change ran about a third longer in the later run, so the load of the machine moves this
+figure by tens of percent. The longest bench is supply_step, 34.3 CPU minutes for its 10 runs (two
+35 ns transients each), and the longest single run is a startup run of 279 s.
 
 ### Trigger rate
 
-The pulse rows hold for a continuous 1 GHz sine. After the trigger stops, for any length of time,
-the first pulses are judged by the restart bench (first pulse after the operating point and after a
-10 ns pause): the first pulse reaches 84 mV or more at sel 0, and its time lies within 2.5 ps of
-the settled pulses. Its ringing reads 21.4 % at ff_cold and sel 0, over the 20 % row, and a
-100 MHz trigger at ff_cold rang 21.7 % on every pulse (a run outside CI, on the netlists before
-the last change to the bias mirror), so no trigger rate below 1 GHz is stated yet. The lowest
-stated rate is 1 GHz, with bursts that start from any pause, until restart_ringing is met.
+The pulse rows hold for a continuous 1 GHz sine, and that is the only rate stated so far. The
+restart bench starts the trigger from the operating point and again after a 10 ns pause: the first
+pulse reaches 84 mV or more at sel 0 and lies within 2.5 ps of the settled pulses, but it rings
+by 21.5 % at ff_cold and sel 0, over the 20 % row. A 100 MHz trigger at ff_cold rang by 21.7 % on
+every pulse (a run outside CI, on the netlists before the last change to the bias mirror), so
+bursts and rates below 1 GHz wait for restart_ringing.
 
 ## Set-up and use
 
