@@ -106,9 +106,10 @@ vbias_sigma
 Vbias - Vcc - VBE(Q2) must have a sigma of 10 mV or less under mismatch, untrimmed.
 
 1. The replica Qr on vout, fed an eighth of the selected current, with the buffer's input pair at
-   120 um2 per device. On the schematic core the sigma read 8.47 mV over 30 samples. With the core
-   extracted it read 9.77 mV over the 28 samples that converged (sink in 40 um fingers), and the
-   sign-off run reads 10.33 mV (sink in 100 um fingers, vhi on a follower). The margin is taken
+   120 um2 per device. On the schematic core the sigma read 8.47 mV over 30 samples in the sign-off
+   run of the replica's landing. With the core extracted a whole sign-off run read 9.77 mV over the
+   28 samples that converged (sink in 40 um fingers), and the sign-off run quoted in the README
+   reads 10.33 mV (sink in 100 um fingers, vhi on a follower). The margin is taken
    against vcc, so it holds vout - vcc, which moves with the coil current, as well as Q2's bias
    error. The share of each mismatch source has not been split out yet.
 
