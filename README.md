@@ -121,11 +121,11 @@ The rows still missed stand in signoff/pending with their figures, and doc/attem
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
 
 One whole CI run (`time .ci/run` on a clean clone, which runs the tests and both configurations)
-took 187.0 user CPU minutes and 25.6 minutes of wall time on 8 cores. That is over the budget of
-150 user CPU minutes. An earlier run of the same benches, before the last changes to the core's
-configuration and to vbias_mc, took 144.6 user CPU minutes and 20.1 minutes, and the benches that
-did not change ran about a third longer in the later run, so the load of the machine moves this
-figure by tens of percent. The longest bench is supply_step, 34.3 CPU minutes for its 10 runs (two
+took 175.0 user CPU minutes and 23.9 minutes of wall time on 8 cores in the last run, and 187.0
+minutes and 25.6 minutes in the run before it on the same code, whose figures the table quotes.
+That is over the budget of 150 user CPU minutes. An earlier run of nearly the same benches took
+144.6 user CPU minutes and 20.1 minutes, and the benches that did not change ran about a third
+longer in the later runs, so the load of the machine moves this figure by tens of percent. The longest bench is supply_step, 34.3 CPU minutes for its 10 runs (two
 35 ns transients each), and the longest single run is a startup run of 279 s.
 
 ### Trigger rate
