@@ -32,11 +32,11 @@ rtick tick 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(trig_src)
+save v(out) v(vss) v(trig_src)
 * two warm-up periods, three measured, and the lobe that ends the last one's ringing
 * an operating point of its own first, as in pulse.spice: the transient's own one fails at ss_cold
 op
 tran 1p 14.6n 0 10p
-wrdata pulse.txt v(out) v(trig_src)
+wrdata pulse.txt v(out) v(vss) v(trig_src)
 .endc
 .end

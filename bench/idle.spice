@@ -10,12 +10,14 @@ vvdd vdd_ext 0 pwl(0 {vdd} {tstep} {vdd} {tstep+50p} {vdd+vstep})
 vvddh vddh_ext 0 dc {vddh}
 
 .control
-save v(out)
+save v(out) v(vss)
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
 tran 5p 10n
-meas tran idle_peak_v max v(out) from=0.5n
+* across the load, which returns to the die's vss
+let load = v(out) - v(vss)
+meas tran idle_peak_v max load from=0.5n
 let idle_peak_mv = idle_peak_v*1e3
 echo "idle_peak_mv = $&idle_peak_mv"
 .endc

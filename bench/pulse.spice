@@ -26,7 +26,7 @@ rtick tick 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(trig_src) v(vcc_ext) v(vdd_ext) v(vddh_ext) i(vvcc) i(vvdd) i(vvddh)
+save v(out) v(vss) v(trig_src) v(vcc_ext) v(vdd_ext) v(vddh_ext) i(vvcc) i(vvdd) i(vvddh)
 * ten warm-up periods, three measured, and the lobe that ends the last one's ringing
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
@@ -39,6 +39,6 @@ meas tran power_w avg supply from=10.5n to=13.5n
 let power_mw = power_w*1e3
 echo "power_mw = $&power_mw"
 
-wrdata pulse.txt v(out) v(trig_src)
+wrdata pulse.txt v(out) v(vss) v(trig_src)
 .endc
 .end

@@ -35,13 +35,13 @@ rtick tick 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(trig_src)
+save v(out) v(vss) v(trig_src)
 * ten warm-up periods, ten measured, and the lobe that ends the last one's ringing
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
 tran 1p 21.6n 0 10p
-wrdata ripple.txt v(out) v(trig_src)
+wrdata ripple.txt v(out) v(vss) v(trig_src)
 .endc
 
 .include ../build/bench/vce_probes.spice

@@ -26,7 +26,7 @@ rtick tick 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(trig_src)
+save v(out) v(vss) v(trig_src)
 
 * ten warm-up periods and three measured for each select
 alterparam sel=0
@@ -35,12 +35,12 @@ reset
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
 tran 1p 13.6n 0 10p
-wrdata select0.txt v(out) v(trig_src)
+wrdata select0.txt v(out) v(vss) v(trig_src)
 
 alterparam sel=3
 reset
 op
 tran 1p 13.6n 0 10p
-wrdata select3.txt v(out) v(trig_src)
+wrdata select3.txt v(out) v(vss) v(trig_src)
 .endc
 .end

@@ -19,12 +19,12 @@ vvddh vddh_ext 0 dc {vddh}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(trig_src)
+save v(out) v(vss) v(trig_src)
 alterparam ftrig=100meg
 reset
 op
 * falls at 5, 15, 25 and 35 ns, the last one only ends the third one's ringing
 tran 1p 35.3n
-wrdata pulse.txt v(out) v(trig_src)
+wrdata pulse.txt v(out) v(vss) v(trig_src)
 .endc
 .end

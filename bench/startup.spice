@@ -15,9 +15,9 @@ vvddh vddh_ext 0 pwl(0 0 {tramp} {vddh})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(trig_src)
+save v(out) v(vss) v(trig_src)
 tran 1p 130n 0 5p
-wrdata startup.txt v(out) v(trig_src)
+wrdata startup.txt v(out) v(vss) v(trig_src)
 .endc
 
 .include ../build/bench/vce_probes.spice

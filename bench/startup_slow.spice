@@ -16,9 +16,10 @@ vvdd vdd_ext 0 pwl(0 0 {tramp} {vdd})
 vvddh vddh_ext 0 pwl(0 0 {tbias} 0 {tbias+tslow} {vddh})
 
 .control
-save v(out)
+save v(out) v(vss)
 tran 20p 350n 0 50p
-meas tran out_peak_v max v(out) from=300n
+let load = v(out) - v(vss)
+meas tran out_peak_v max load from=300n
 let out_peak_mv = out_peak_v*1e3
 echo "out_peak_mv = $&out_peak_mv"
 .endc

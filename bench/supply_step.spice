@@ -19,17 +19,17 @@ vvddh vddh_ext 0 dc {vddh}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(trig_src) v(vdd_ext)
+save v(out) v(vss) v(trig_src) v(vdd_ext)
 * an operating point of its own first: the transient's own one fails at ss_cold, where the first
 * newton step gives the npn13G2 thermal nodes nan, and it then starts from this solution
 op
 tran 1p 35n 0 5p
-wrdata step.txt v(out) v(trig_src) v(vdd_ext)
+wrdata step.txt v(out) v(vss) v(trig_src) v(vdd_ext)
 
 alterparam vstep=0
 reset
 op
 tran 1p 35n 0 5p
-wrdata twin.txt v(out) v(trig_src) v(vdd_ext)
+wrdata twin.txt v(out) v(vss) v(trig_src) v(vdd_ext)
 .endc
 .end

@@ -17,15 +17,23 @@ from measure.waveform import WaveformError, read
 PERIOD = 1e-9
 LOBE_LEVEL = 0.040
 TRIGGER = "v(trig_src)"
+
+# the load returns to the die's vss, which the ground wire lifts during each pulse, so the pulse
+# is the voltage across the load and never v(out) against the testbench ground
 OUTPUT = "v(out)"
+LOAD_RETURN = "v(vss)"
 
 
 def _load(folder, name):
     return read(Path(folder) / name)
 
 
+def across_load(wave):
+    return wave[OUTPUT] - wave[LOAD_RETURN]
+
+
 def _pulses(wave, since=0.0, gap=None):
-    return pulse.pulses(wave.time, wave[OUTPUT], wave[TRIGGER], since=since, gap=gap)
+    return pulse.pulses(wave.time, across_load(wave), wave[TRIGGER], since=since, gap=gap)
 
 
 def _settled(wave, warmup, count):
@@ -163,8 +171,9 @@ def figures_function(folder, enable_time, low_periods=2, high_periods=8):
     if len(low) < low_periods or len(high) < high_periods:
         raise pulse.MeasureError(
             f"run too short: {len(low)} periods with enable low and {len(high)} with enable high")
-    right = sum(pulse.lobes(wave.time, wave[OUTPUT], a, b, LOBE_LEVEL) == 0 for a, b in low)
-    right += sum(pulse.lobes(wave.time, wave[OUTPUT], a, b, LOBE_LEVEL) == 1 for a, b in high)
+    load = across_load(wave)
+    right = sum(pulse.lobes(wave.time, load, a, b, LOBE_LEVEL) == 0 for a, b in low)
+    right += sum(pulse.lobes(wave.time, load, a, b, LOBE_LEVEL) == 1 for a, b in high)
     return {"periods_ok": right}
 
 
@@ -174,14 +183,15 @@ def window_peaks(wave, since):
     falls = falls[falls >= since]
     if len(falls) < 2:
         raise pulse.MeasureError(f"no whole trigger period after {since:.4g} s")
+    load = across_load(wave)
     times, peaks = [], []
     for start, stop in zip(falls[:-1], falls[1:]):
         inside = (wave.time >= start) & (wave.time < stop)
         if inside.sum() < 3:
             raise pulse.MeasureError(f"period at {start:.4g} s holds fewer than 3 samples")
-        index = np.argmax(wave[OUTPUT][inside])
+        index = np.argmax(load[inside])
         times.append(wave.time[inside][index])
-        peaks.append(max(float(wave[OUTPUT][inside][index]), 0.0))
+        peaks.append(max(float(load[inside][index]), 0.0))
     return np.array(times), np.array(peaks)
 
 

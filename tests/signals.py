@@ -30,6 +30,12 @@ def train(t, peaks, fwhms, delay=150e-12, dips=None, dip_after=250e-12):
     return v
 
 
+def load(v, ground=None):
+    """Columns of the output node and of the die's vss, whose difference is v."""
+    ground = np.zeros_like(v) if ground is None else np.broadcast_to(ground, np.shape(v))
+    return {"v(out)": v + ground, "v(vss)": ground}
+
+
 def write_wrdata(path, t, columns):
     names = ["time"] + list(columns)
     with open(path, "w") as handle:

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import post, pulse
-from signals import PERIOD, time_axis, train, trigger, write_wrdata
+from signals import PERIOD, load, time_axis, train, trigger, write_wrdata
 
 
 def figures(capsys, *args):
@@ -16,7 +16,7 @@ def figures(capsys, *args):
 
 def write_train(path, periods, peaks, fwhms, **options):
     t = time_axis(periods)
-    write_wrdata(path, t, {"v(out)": train(t, peaks, fwhms, **options), "v(trig_src)": trigger(t)})
+    write_wrdata(path, t, {**load(train(t, peaks, fwhms, **options)), "v(trig_src)": trigger(t)})
 
 
 def test_pulse_bench(tmp_path, capsys):
@@ -33,12 +33,33 @@ def test_pulse_bench(tmp_path, capsys):
     assert printed["settle_pct"] == pytest.approx(10 / 96.667 * 100, rel=1e-3)
 
 
+@pytest.mark.parametrize("lift", [0.012, -0.012])
+def test_pulse_bench_reads_across_the_load(tmp_path, capsys, lift):
+    # the die's vss sits 30 mV off the testbench ground and moves with each pulse, and both
+    # nodes carry it alike
+    t = time_axis(6.6)
+    v = train(t, [0.1] * 7, [5e-12] * 7)
+    ground = 0.03 + train(t, [lift] * 7, [8e-12] * 7) + 0.005 * np.sin(2 * np.pi * 100e6 * t)
+    write_wrdata(tmp_path / "pulse.txt", t, {**load(v, ground), "v(trig_src)": trigger(t)})
+    printed = figures(capsys, "pulse", "--dir", str(tmp_path))
+    assert printed["peak_mv"] == pytest.approx(100.0, abs=0.1)
+    assert printed["fwhm_ps"] == pytest.approx(5.0, abs=0.03)
+    assert printed["ringing_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_pulse_bench_needs_the_load_return(tmp_path, capsys):
+    t = time_axis(6.6)
+    write_wrdata(tmp_path / "pulse.txt", t, {"v(out)": train(t, [0.1] * 7, [5e-12] * 7), "v(trig_src)": trigger(t)})
+    assert post.main(["pulse", "--dir", str(tmp_path)]) == 1
+    assert "no column 'v(vss)'" in capsys.readouterr().err
+
+
 def test_pulse_bench_counts_the_dip_before_the_next_lobe(tmp_path, capsys):
     # a dip 100 ps after a trigger fall lies in the window of the next pulse, before its lobe
     t = time_axis(6.6)
     v = train(t, [0.1] * 7, [5e-12] * 7)
     v -= 0.025 * np.exp(-4 * np.log(2) * ((t - 4.6e-9) / 20e-12) ** 2)
-    write_wrdata(tmp_path / "pulse.txt", t, {"v(out)": v, "v(trig_src)": trigger(t)})
+    write_wrdata(tmp_path / "pulse.txt", t, {**load(v), "v(trig_src)": trigger(t)})
     printed = figures(capsys, "pulse", "--dir", str(tmp_path))
     assert printed["ringing_pct"] == pytest.approx(25.0, abs=0.2)
 
@@ -104,7 +125,7 @@ def write_restart(path, first_peaks, first_delays):
             delay = first_delays[burst] if k == 0 else 150e-12
             centre = (start + k + 0.5) * PERIOD + delay
             v += peak * np.exp(-4 * np.log(2) * ((t - centre) / 5e-12) ** 2)
-    write_wrdata(path, t, {"v(out)": v, "v(trig_src)": trigger(t) * gate})
+    write_wrdata(path, t, {**load(v), "v(trig_src)": trigger(t) * gate})
 
 
 @pytest.mark.parametrize("first_peaks, first_delays", [
@@ -133,11 +154,11 @@ def write_step(path, t, shift, step):
         moved = shift if 10 <= k < 20 else shift / 2 if k >= 20 else 0
         stepped += train(t, [0.1 if i == k else 0 for i in range(36)], [5e-12] * 36, delay=150e-12 + moved)
     supply = 1.2 + step * (t > 4e-9)
-    write_wrdata(path, t, {"v(out)": stepped, "v(trig_src)": trigger(t), "v(vdd_ext)": supply})
+    write_wrdata(path, t, {**load(stepped), "v(trig_src)": trigger(t), "v(vdd_ext)": supply})
 
 
 def write_twin(path, t):
-    write_wrdata(path, t, {"v(out)": train(t, [0.1] * 36, [5e-12] * 36), "v(trig_src)": trigger(t),
+    write_wrdata(path, t, {**load(train(t, [0.1] * 36, [5e-12] * 36)), "v(trig_src)": trigger(t),
                            "v(vdd_ext)": np.full_like(t, 1.2)})
 
 
@@ -203,7 +224,7 @@ def test_function_counts_periods(tmp_path, capsys, errors, expected):
 def test_function_double_lobe_is_wrong(tmp_path, capsys):
     t = time_axis(13)
     v = train(t, enable_train(), [5e-12] * 13, dips=[0] * 7 + [0.06] + [0] * 5)
-    write_wrdata(tmp_path / "function.txt", t, {"v(out)": v, "v(trig_src)": trigger(t)})
+    write_wrdata(tmp_path / "function.txt", t, {**load(v), "v(trig_src)": trigger(t)})
     printed = figures(capsys, "function", "--dir", str(tmp_path))
     assert printed["periods_ok"] == 9
 
@@ -252,7 +273,7 @@ def test_startup_counts_empty_periods_as_zero(tmp_path, capsys):
     t = time_axis(periods)
     v = train(t, [max(p, 0) for p in peaks], [5e-12] * periods)
     v -= train(t, [max(-p, 0) for p in peaks], [5e-12] * periods)
-    write_wrdata(tmp_path / "startup.txt", t, {"v(out)": v, "v(trig_src)": trigger(t)})
+    write_wrdata(tmp_path / "startup.txt", t, {**load(v), "v(trig_src)": trigger(t)})
     printed = figures(capsys, "startup", "--dir", str(tmp_path), "--valid-time", "5e-9")
     assert printed["settle_ns"] == pytest.approx(10.5 + 0.15 - 5, abs=0.01)
     assert printed["settled_peak_mv"] == pytest.approx(100, abs=0.1)
@@ -262,10 +283,10 @@ def test_restart_reads_the_first_pulse_ringing(tmp_path, capsys):
     path = tmp_path / "restart.txt"
     write_restart(path, (0.1, 0.1), (150e-12, 150e-12))
     wave = np.loadtxt(path, skiprows=1)
-    t, v = wave[:, 0], wave[:, 1]
+    t, v = wave[:, 0], wave[:, 1] - wave[:, 2]
     # an undershoot of 15 mV 100 ps after the first peak of the second burst
     centre = (15 + 0.5) * PERIOD + 150e-12 + 100e-12
     v = v - 0.015 * np.exp(-4 * np.log(2) * ((t - centre) / 5e-12) ** 2)
-    write_wrdata(path, t, {"v(out)": v, "v(trig_src)": wave[:, 2]})
+    write_wrdata(path, t, {**load(v), "v(trig_src)": wave[:, 3]})
     printed = figures(capsys, "restart", "--dir", str(tmp_path))
     assert printed["first_ringing_pct"] == pytest.approx(15.0, abs=0.2)
