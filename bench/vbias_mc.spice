@@ -2,7 +2,7 @@ citep vbias - vcc - vbe(q2) at the design current, under mismatch, and its chang
 .include harness.spice
 
 * design rest current of q2 at each select
-.param iq2_sel0=10m iq2_sel1=8m iq2_sel2=6m iq2_sel3=4.5m
+.param iq2_sel0=10m iq2_sel1=8.2m iq2_sel2=6.5m iq2_sel3=5.3m
 .param iq2_design={sel==0 ? iq2_sel0 : sel==1 ? iq2_sel1 : sel==2 ? iq2_sel2 : iq2_sel3}
 .param sel=0 vtap_offset=0 offset_read=0
 .csparam iforce_design={iq2_design}
@@ -15,9 +15,11 @@ xdut trig en sel1 sel0 iref out vcc vdd vddh vss vtap_gen vtap_buf vbias_drv vbi
 voffset vtap_buf vtap_gen dc {vtap_offset}
 rlink vbias_drv vbias 1
 
-* a starting guess at the typical rest point: without it, and without the 1 gohm from every node
-* to ground that the simulator options add, the first newton step of some mismatch samples drives
-* the npn13G2 thermal nodes to nan
+* a starting guess at the typical rest point: without it, and without a shunt from every node to
+* ground, the first newton step of some mismatch samples drives the npn13G2 thermal nodes to nan.
+* the shunt is 100 mohm here, because with the options' 1 gohm q3's thermal node still goes to nan
+* at ff_cold and sel 3; it leaks 30 na at most, against bias units of 20 ua
+.option rshunt=1e8
 .nodeset v(xdut.vout)=0.966 v(vbias)=1.855 v(vtap_gen)=1.855 v(xdut.xcore.base_q1)=1.353
 + v(xdut.xcore.tail)=0.415 v(xdut.vhi)=1.393 v(xdut.vmid)=1.099 v(xdut.itail)=0.368 v(xdut.vq3)=0.722
 

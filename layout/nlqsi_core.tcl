@@ -1,4 +1,4 @@
-# device sizes in um: npn13G2 {nx}, mos {W L ng [count]}, rppd {w l count}, cap_cmim {side count}
+# device sizes in um: npn13G2 {nx}, mos {W L ng [count]}, rppd {w l count}, cap_cmim {side count [length]}
 set size {
     Q1A   {npn13G2 8}
     Q1B   {npn13G2 8}
@@ -15,7 +15,7 @@ set size {
     MPA2  {sg13_lv_pmos 40 0.13 4}
     MNA   {sg13_lv_nmos 48 0.13 6}
     MNA2  {sg13_lv_nmos 96 0.13 12}
-    MPB   {sg13_lv_pmos 72 0.13 9}
+    MPB   {sg13_lv_pmos 96 0.13 12}
     MNB   {sg13_lv_nmos 12 0.13 2}
     MPC   {sg13_lv_pmos 48 0.13 4}
     MNC   {sg13_lv_nmos 12 0.13 2}
@@ -41,16 +41,17 @@ set size {
     MBI2N {sg13_lv_nmos 20 0.13 2}
     RQ3   {rppd 0.5 0.58 1}
     RBANK {rppd 50 0.5 2}
-    RDD   {rppd 20 0.5 1}
+    RDD   {rppd 18.5 0.5 1}
     RBD   {rppd 50 0.5 1}
     CON   {cap_cmim 14 1}
-    CKICK {cap_cmim 10.5 1}
+    CKICK {cap_cmim 17 1 11.5}
     CCOIL {cap_cmim 57 1}
     CREF  {cap_cmim 58 4}
     CMID  {cap_cmim 58 1}
     CQ3   {cap_cmim 58 2}
     CBANK {cap_cmim 58 30}
-    CDD   {cap_cmim 58 2}
+    CDD   {cap_cmim 58 3}
+    CDDB  {cap_cmim 58 5}
     CBD   {cap_cmim 58 4}
     CBL   {cap_cmim 36.5 1}
 }
@@ -71,7 +72,7 @@ set driver {
     {MPE   MNE   off      charge   vdr    charge   vss}
 }
 
-# cap field slots: {column row columns rows}
+# cap field slots: {column row columns rows}; CDD and CDDB are the schematic's CDD
 set cap_pitch 60.0
 set field {
     CBANK {0 0 6 5}
@@ -79,7 +80,8 @@ set field {
     CREF  {1 5 4 1}
     CQ3   {5 5 2 1}
     CBD   {0 6 4 1}
-    CDD   {4 6 2 1}
+    CDD   {4 6 3 1}
+    CDDB  {6 0 1 5}
 }
 
 # npn13G2 spacing, vout bus half length, tail sink columns
@@ -318,13 +320,15 @@ proc rppd {w l cx cy} {
 }
 
 # The generator's 30 um limit on a cap_cmim side is lifted to the kit's 5625 um2 (MIM.g).
-proc cmim {a cx cy} {
-    set cell [generated cap_cmim w $a l $a wmax 75 lmax 75]
+proc cmim {a cx cy {b ""}} {
+    if {$b eq ""} { set b $a }
+    set cell [generated cap_cmim w $a l $b wmax 75 lmax 75]
     place $cell $cx $cy
     set h [expr {$a / 2.0}]
+    set v [expr {$b / 2.0}]
     return [dict create \
-        top [list [expr {$cx - $h + 0.2}] [expr {$cy - $h + 0.2}] [expr {$cx + $h - 0.2}] [expr {$cy + $h - 0.2}]] \
-        bottom [list [expr {$cx - $h - 0.6}] [expr {$cy - $h - 0.6}] [expr {$cx + $h + 0.6}] [expr {$cy + $h + 0.6}]]]
+        top [list [expr {$cx - $h + 0.2}] [expr {$cy - $v + 0.2}] [expr {$cx + $h - 0.2}] [expr {$cy + $v - 0.2}]] \
+        bottom [list [expr {$cx - $h - 0.6}] [expr {$cy - $v - 0.6}] [expr {$cx + $h + 0.6}] [expr {$cy + $v + 0.6}]]]
 }
 
 # substrate or well tie
@@ -955,8 +959,9 @@ proc build {} {
     # kick path and RQ3
     lassign [pinbox $p3 base_q3] bx1 by1 bx2 by2
     set a [sz CKICK]
+    set b [sz CKICK 3]
     set ckx [expr {($bx1 + $bx2) / 2.0}]
-    set ck [cmim $a $ckx [expr {$by1 - 1.5 - $a / 2.0 - 0.6}]]
+    set ck [cmim $a $ckx [expr {$by1 - 1.5 - $b / 2.0 - 0.6}] $b]
     lassign [dict get $ck bottom] kx1 ky1 kx2 ky2
     rect m5 [expr {$ckx - 2.0}] $ky2 [expr {$ckx + 2.0}] $by2
     stack 2 5 [expr {$ckx - 1.9}] [expr {$by1 + 0.05}] [expr {$ckx + 1.9}] [expr {$by2 - 0.05}]
@@ -964,7 +969,7 @@ proc build {} {
     lassign [dict get $ck top] tx1 ty1 tx2 ty2
     set kx [expr {($x1 + $x2) / 2.0}]
     stack 2 6 [expr {$kx - 1.5}] [expr {$y1 + 0.06}] [expr {$kx + 1.5}] [expr {$y2 - 0.06}]
-    rect m6 [expr {$kx - 2.0}] [expr {$y1 - 0.6}] [expr {$kx + 2.0}] [expr {$ty1 + 3.0}]
+    rect m6 [expr {$kx - 2.1}] [expr {$y1 - 0.6}] [expr {$kx + 2.1}] [expr {$ty1 + 3.0}]
     set rq [rppd [sz RQ3] [sz RQ3 2] [expr {$bx1 - 2.0}] [expr {$by1 - 3.0}]]
     lassign [dict get $rq a] ax1 ay1 ax2 ay2
     rect m2 $ax1 $ay1 [expr {$bx1 + 0.5}] $by2
@@ -1087,6 +1092,16 @@ proc build {} {
     lassign [dict get [dict get $pf CDD] top] tx1 ty1 tx2 ty2
     wire 7 3.0 [expr {$ax1 + 2.0}] $yd [expr {$tx1 + 6.0}] $yd
     tv2 [expr {$tx1 + 6.0}] $yd
+
+    # CDDB down the field's edge, its plate on CDD's and its vss sheet joined to CBANK's
+    lassign [dict get [dict get $pf CDDB] sheet] sx1 sy1 - sy2
+    rect m5 [expr {$sx1 - 2.0}] $sy1 [expr {$sx1 + 1.0}] $sy2
+    lassign [dict get [dict get $pf CDD] centre] - cy
+    lassign [dict get [dict get $pf CDDB] centre] cx by
+    set yb [expr {$by + 4 * $::cap_pitch - 5.0}]
+    tv2 $cx $cy
+    wire 7 3.0 $cx $cy $cx $yb
+    tv2 $cx $yb
 
     # vbias de-Q network
     lassign [org rbd] rx ry

@@ -45,7 +45,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MNP
 l=2u
 w=4u
 ng=1
-m=20
+m=10
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -53,13 +53,13 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l_MNP_D lab=pgate}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l_MNP_G lab=iref}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l_MNP_S lab=vss}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l_MNP_B lab=vss}
-T {400 ua into the pmos diode, slews pgate in tens of ns} 110 310 0 0 0.2 0.2 {}
+T {200 ua into the pmos diode, slews pgate in tens of ns} 110 310 0 0 0.2 0.2 {}
 T {pmos mirror} 480 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MPIN
 l=2u
 w=8u
 ng=1
-m=20
+m=10
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 540 30 0 1 {name=l_MPIN_D lab=pgate}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l_MPIN_G lab=pgate}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l_MPIN_S lab=vddh}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l_MPIN_B lab=vddh}
-T {twenty 20 ua units} 630 -10 0 0 0.2 0.2 {}
+T {ten 20 ua units} 630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MPGEN
 l=2u
 w=8u
@@ -284,7 +284,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MPTAIL
 l=1u
 w=20u
 ng=1
-m=57
+m=56
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -292,4 +292,4 @@ C {devices/lab_pin.sym} 2220 1230 0 1 {name=l_MPTAIL_D lab=itail}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l_MPTAIL_G lab=tail_ref}
 C {devices/lab_pin.sym} 2220 1170 0 1 {name=l_MPTAIL_S lab=vdd}
 C {devices/lab_pin.sym} 2220 1200 0 1 {name=l_MPTAIL_B lab=vdd}
-T {1.14 ma into mtd, 33 ma of tail within the power budget: a stiff itail, whose kick from the tail's step in mean voltage decays in a few ns} 2310 1190 0 0 0.2 0.2 {}
+T {1.12 ma into mtd, 32.5 ma of tail within the power budget: a stiff itail, whose kick from the tail's step in mean voltage decays in a few ns} 2310 1190 0 0 0.2 0.2 {}

@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 540 -30 0 1 {name=l_Q2A_C lab=vbias}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l_Q2A_B lab=vbias}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l_Q2A_E lab=vout}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l_Q2A_S lab=vss}
-T {half of q2, vt/i + re under z0/2 at 4.5 ma} 630 -10 0 0 0.2 0.2 {}
+T {half of q2, vt/i + re under z0/2 at 5.3 ma} 630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 160 0 0 {name=Q2B
 model="npn13G2"
 spiceprefix=X
@@ -160,8 +160,8 @@ T {series pair, already on at the cut, twice as wide} 1150 470 0 0 0.2 0.2 {}
 T {last driver, kick path} 1000 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPB
 l=0.13u
-w=72u
-ng=9
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1060 670 0 1 {name=l_MPB_D lab=kick}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l_MPB_G lab=on}
 C {devices/lab_pin.sym} 1060 610 0 1 {name=l_MPB_S lab=vdr}
 C {devices/lab_pin.sym} 1060 640 0 1 {name=l_MPB_B lab=vdr}
-T {sharp kick edge into ckick} 1150 630 0 0 0.2 0.2 {}
+T {sharp kick edge into ckick, sized for ss at the rail's low point} 1150 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MNB
 l=0.13u
 w=12u
@@ -296,10 +296,10 @@ C {devices/lab_pin.sym} 2060 160 0 0 {name=l_Q3B_B lab=base_q3}
 C {devices/lab_pin.sym} 2100 190 0 1 {name=l_Q3B_E lab=vss}
 C {devices/lab_pin.sym} 2100 160 0 1 {name=l_Q3B_S lab=vss}
 T {half of q3, sinks tens of ma for a few ps} 2190 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 320 0 0 {name=CKICK model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 320 0 0 {name=CKICK model=cap_cmim w=17e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 290 0 1 {name=l_CKICK_c0 lab=kick}
 C {devices/lab_pin.sym} 2080 350 0 1 {name=l_CKICK_c1 lab=base_q3}
-T {165 ff, above the q3 base capacitance} 2190 310 0 0 0.2 0.2 {}
+T {295 ff, well above the q3 base capacitance: the cut at ss rides on its charge; wide, so it clears the kick via} 2190 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2080 480 0 0 {name=RQ3
 w=0.5e-6
 l=0.58e-6
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 3120 290 0 1 {name=l_CBANK_c0 lab=vcc_bank}
 C {devices/lab_pin.sym} 3120 350 0 1 {name=l_CBANK_c1 lab=vss}
 T {150 pf, 25 mv at the 1 ghz tank current} 3230 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3120 480 0 0 {name=RDD
-w=20e-6
+w=18.5e-6
 l=0.5e-6
 model=rppd
 body=vss
@@ -348,11 +348,11 @@ m=1
 }
 C {devices/lab_pin.sym} 3120 450 0 1 {name=l_RDD_P lab=vdr}
 C {devices/lab_pin.sym} 3120 510 0 1 {name=l_RDD_M lab=vdr_deq}
-T {10 ohm de-q} 3230 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3120 640 0 0 {name=CDD model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
+T {7 ohm de-q} 3230 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3120 640 0 0 {name=CDD model=cap_cmim w=58e-6 l=58e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 610 0 1 {name=l_CDD_c0 lab=vdr_deq}
 C {devices/lab_pin.sym} 3120 670 0 1 {name=l_CDD_c1 lab=vss}
-T {10 pf} 3230 630 0 0 0.2 0.2 {}
+T {40 pf, with rdd near the bond wire's 5 ohm: a damped rail whose train level matches its rest level} 3230 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 800 0 0 {name=CBL model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 770 0 1 {name=l_CBL_c0 lab=vbias}
 C {devices/lab_pin.sym} 3120 830 0 1 {name=l_CBL_c1 lab=vcc}

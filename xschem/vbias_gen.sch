@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 2320 0 0 1 {name=l_MSTRINGCAS_B lab=vss}
 T {holds the copy at the diode's vds} 2370 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2720 0 0 0 {name=RBASE
 w=2u
-l=13.6u
+l=15.91u
 model=rppd
 body=vss
 spiceprefix=X
@@ -168,10 +168,10 @@ m=1
 }
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l_RBASE_P lab=vddh}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l_RBASE_M lab=tap3}
-T {1.8 k, sel 3, nine units} 2790 -10 0 0 0.2 0.2 {}
+T {2.1 k, sel 3, q2 at 5.3 ma} 2790 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3140 0 0 0 {name=RSTEP32
 w=2u
-l=4.35u
+l=3.73u
 model=rppd
 body=vss
 spiceprefix=X
@@ -180,10 +180,10 @@ m=1
 }
 C {devices/lab_pin.sym} 3140 -30 0 1 {name=l_RSTEP32_P lab=tap3}
 C {devices/lab_pin.sym} 3140 30 0 1 {name=l_RSTEP32_M lab=tap2}
-T {600 ohm, sel 3 to sel 2} 3210 -10 0 0 0.2 0.2 {}
+T {520 ohm, sel 3 to sel 2} 3210 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1880 200 0 0 {name=RSTEP21
 w=2u
-l=5.88u
+l=5.04u
 model=rppd
 body=vss
 spiceprefix=X
@@ -192,10 +192,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1880 170 0 1 {name=l_RSTEP21_P lab=tap2}
 C {devices/lab_pin.sym} 1880 230 0 1 {name=l_RSTEP21_M lab=tap1}
-T {800 ohm, sel 2 to sel 1} 1950 190 0 0 0.2 0.2 {}
+T {700 ohm, sel 2 to sel 1} 1950 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RSTEP10
 w=2u
-l=5.88u
+l=5.04u
 model=rppd
 body=vss
 spiceprefix=X
@@ -204,7 +204,7 @@ m=1
 }
 C {devices/lab_pin.sym} 2300 170 0 1 {name=l_RSTEP10_P lab=tap1}
 C {devices/lab_pin.sym} 2300 230 0 1 {name=l_RSTEP10_M lab=tap0}
-T {800 ohm, sel 1 to sel 0} 2370 190 0 0 0.2 0.2 {}
+T {700 ohm, sel 1 to sel 0} 2370 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2720 200 0 0 {name=CWTAP0 value=5f m=1}
 C {devices/lab_pin.sym} 2720 170 0 1 {name=l_CWTAP0_P lab=tap0}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=l_CWTAP0_M lab=vss}
