@@ -23,8 +23,8 @@ save v(out) v(vss) v(trig_src)
 alterparam ftrig=100meg
 reset
 op
-* falls at 5, 15, 25 and 35 ns, the last one only ends the third one's ringing
-tran 1p 35.3n
+* falls at 5, 15, 25, 35 and 45 ns, the last one only ends the fourth one's ringing
+tran 1p 45.3n
 wrdata pulse.txt v(out) v(vss) v(trig_src)
 .endc
 .end

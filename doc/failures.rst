@@ -275,3 +275,57 @@ Power over budget with the revised bias
 The follower's 200 uA replica and a tail of 34.6 mA put the typical power at the highest select at
 65.45 mW, over the 65 mW row. The tail reference went from 60 to 57 units (33 mA of tail), which
 reads 63.8 mW, with the sel 0 peak at ss_hot at 88 mV.
+
+Output read against the testbench ground
+----------------------------------------
+
+Every pulse bench wrote v(out) against the testbench ground, while the load returns to the die's
+vss, which the 0.25 nH ground wire lifts by 10 to 25 mV at each pulse. The amplitude window was
+sized on that reading. The sign-off run on that reading gave 88.0 mV at ss_hot and sel 0 and
+18.78 % of ringing at worst, and the same netlists read across the load gave 76.0 mV and 20.73 %
+(ss_cold, sel 3), both with the core extracted. The benches now write v(out) and v(vss), the
+measurements read their difference, and the circuit was resized on that reading
+(doc/attempts.rst, ringing and peak_with_ripple).
+
+Driver rail decoupling that rings with the bond wire
+----------------------------------------------------
+
+40 pF of cap_cmim straight on vdr raised the lowest select's peak at ss_hot from 75.9 to 84.9 mV,
+but with the 1 nH wire it rang after a 20 mV step on vdd, and supply_step at ss_cold went from
+10.43 to 15.27 ps. 10 pF straight on vdr beside a 30 pF bank put the rail's resonance near the
+trigger rate, so the first pulse after a pause moved 3.9 ps against the settled ones at ss_hot,
+past restart_delay. All of the added capacitance now sits behind the 7 ohm de-Q resistor, where
+the rail's level in a train matches its rest level. (Runs of the supply_step, ripple and restart
+benches on the extracted netlist with the capacitors edited in, and one build with the 10 pF.)
+
+MIM area over the recommended maximum
+-------------------------------------
+
+A vdr bank of 100 pF took 18 more cap_cmim units of 58 um and put the core's MIM area at
+210000 um2, over the 174800 um2 that the kit's rule MIM.gR recommends for a chip, which the
+sign-off's DRC reports. The bank is held to the eight free slots of the field (40 pF), which
+leaves the core at 170000 um2 of MIM and at its old outline.
+
+Kick capacitor over the kick via
+--------------------------------
+
+A 14 um square CKICK grew down onto the Metal5 of the via stack that brings kick up to its top
+plate, so LVS found kick and base_q3 joined. At 12.5 um square the top plate came within 1.64 um
+of the stack's TopMetal1 pad, a TM1.b notch. CKICK is now 17 by 11.5 um, wider rather than taller,
+and the TopMetal1 strap over the stack is 4.2 um wide, so that it covers the pad.
+
+Q3 bias fed from vdd
+--------------------
+
+Feeding vq3 from a PMOS mirror on vdd instead of vddh saved 0.84 mW, but Q3 was then biased before
+vbias had settled, and during start-up at ss_cold Q1 saw 1.54 to 1.60 V of collector-emitter
+voltage against 1.45 V. vq3 stays on vddh.
+
+Operating point of vbias_mc at ff_cold and sel 3
+------------------------------------------------
+
+With Q2 at 5.3 mA at the highest select, the first operating point of vbias_mc at ff_cold and
+sel 3 sent Q3's thermal node to NaN, and the offset reads of that corner had no value. Gmin and
+source stepping, a starting guess for base_q3 and more Newton iterations did not help. A shunt of
+100 Mohm from every node in that deck, in place of the simulator options' 1 Gohm, converges every
+run and mismatch sample, and leaks 30 nA at most.

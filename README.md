@@ -8,7 +8,7 @@ and Babakhani, "A Nonlinear Q-Switching Impedance Technique for Picosecond Pulse
 Silicon", IEEE Transactions on Microwave Theory and Techniques, 2016, sections II and III.
 
 Q1 (two npn13G2 of Nx 8) carries the coil current of the 40 pH tank. Its emitters share a tail with
-a dummy pair Q1d, whose collectors go to vcc, and an NMOS sink of about 33 mA sets the tail current, so the
+a dummy pair Q1d, whose collectors go to vcc, and an NMOS sink of about 32.5 mA sets the tail current, so the
 coil current does not depend on Q1's base drive. At rest the switch MON holds Q1's base at vhi,
 300 mV above Q1d's base level vmid, and Q1 takes the whole tail. On the trigger's falling edge the
 core's last driver turns MON off and kicks the discharge device Q3 through a capacitor, Q3 empties
@@ -17,14 +17,14 @@ the tank node (vout) upward. A one-shot ends the kick after about 170 ps and MON
 A second npn13G2 (Q2), with its emitter on vout and its base and collector on vbias, conducts at
 rest and keeps the tank overdamped. It turns off while vout rises, so one underdamped half-cycle
 forms, and turns on again as vout falls back, which kills the ringing. The amplitude select sets
-Q2's rest current. A one-emitter replica of Q2 (Qr) sits beside it in the core, also with its
+Q2's rest current, from 10 mA at sel 0 to 5.3 mA at sel 3. A one-emitter replica of Q2 (Qr) sits beside it in the core, also with its
 emitter on vout. The Vbias generator feeds Qr an eighth of the selected current, made from the
 reference current and an rppd ratio, and the buffer holds vbias at Qr's base, so Q2 carries eight
 times Qr's current at every corner and whatever the trigger's duty.
 
 The bias mirror makes the core's levels from the reference current. A source follower from vddh
 holds vhi within about 10 mV while MON recharges Q1's base every period, and the tail reference
-MTD takes 1.14 mA from a PMOS mirror on vdd, so both nodes settle within a few periods after the
+MTD takes 1.12 mA from a PMOS mirror on vdd, so both nodes settle within a few periods after the
 trigger starts.
 
 ```
@@ -65,50 +65,53 @@ below. Every bench of signoff/citep.toml simulates the whole circuit with the co
 extracted from its layout with capacitance, and the receiver, the bias mirror, the Vbias generator
 and its buffer as schematics, at the five corners of the specification: tt at 27 C, ss with wcs
 passives and HBTs at low supplies at -40 C and 85 C, and ff with bcs at high supplies at -40 C and
-85 C. signoff prints "met on the schematic" for every row of that configuration because those four
-blocks are not drawn. Pulse figures are read on a settled train, after ten periods at 1 GHz. Worst
-is the worst value over corners and selects, and Where names its corner.
+85 C. One row adds ss transistors at -40 C with the high supplies. signoff prints "met on the
+schematic" for every row of that configuration because those four blocks are not drawn. Output
+figures are the voltage across the 50 ohm load from out to vss, the die's ground where the coupler
+secondary's cold end sits, and pulse figures are read on a settled train, after ten periods at
+1 GHz. Worst is the worst value over corners and selects, and Where names its corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output pulse FWHM, 1 GHz trigger, extracted core | at most 10 | 6.4864 | ps | ss_hot sel=0 | 3.9698 | 6.4864 | met |
-| Output pulse FWHM, stretch goal, extracted core | at most 6 | 6.4864 | ps | ss_hot sel=0 | 3.9698 | 6.4864 | missed (stretch) |
-| Largest excursion after the main lobe, share of peak, extracted core | at most 20 | 18.78 | % | ff_cold sel=0 | 7.1188 | 18.78 | met |
-| Largest excursion after the main lobe, stretch goal, extracted core | at most 10 | 18.78 | % | ff_cold sel=0 | 7.1188 | 18.78 | missed (stretch) |
-| Total supply power, highest select, 1 GHz trigger, schematic | at most 65 | 63.832 | mW | tt sel=3 | 63.832 | 63.832 | met |
-| Smallest output peak into 50 ohm, lowest select, vcc ripple, extracted core | at least 80 | 87.996 | mV | ss_hot sel=0 | 87.996 | 157.3 | met |
-| Largest collector-emitter voltage of any npn13G2, vcc ripple, extracted core | at most 1.6 | 1.4459 | V | ss_cold sel=3 | 1.2659 | 1.4459 | met |
-| Peak at the highest select over peak at the lowest select | at least 1.25 | 1.2739 |  | ss_cold | 1.2739 | 1.3188 | met |
-| Output peak-time shift after a 20 mV step on vdd, extracted core | at most 3 | 10.43 | ps | ss_cold | 1.6596 | 10.43 | missed, in signoff/pending |
-| Sigma of Vbias - Vcc - VBE(Q2) under mismatch, untrimmed, schematic | at most 10 | 10.327 | mV | tt, sigma of 30 samples | 10.327 | 10.327 | missed, in signoff/pending |
+| Output pulse FWHM, 1 GHz trigger, extracted core | at most 10 | 5.1218 | ps | ss_hot sel=0 | 3.6773 | 5.1218 | met |
+| Output pulse FWHM, stretch goal, extracted core | at most 6 | 5.1218 | ps | ss_hot sel=0 | 3.6773 | 5.1218 | met (stretch) |
+| Largest excursion after the main lobe, share of peak, extracted core | at most 20 | 19.075 | % | ss_cold sel=3 | 6.6094 | 19.075 | met |
+| Largest excursion after the main lobe, stretch goal, extracted core | at most 10 | 19.075 | % | ss_cold sel=3 | 6.6094 | 19.075 | missed (stretch) |
+| Total supply power, highest select, 1 GHz trigger, schematic | at most 65 | 64.837 | mW | tt sel=3 | 64.837 | 64.837 | met |
+| Smallest output peak into 50 ohm, lowest select, vcc ripple, extracted core | at least 80 | 85.621 | mV | ss_hot sel=0 | 85.621 | 125 | met |
+| Largest collector-emitter voltage of any npn13G2, vcc ripple, extracted core | at most 1.6 | 1.4461 | V | ss_cold sel=3 | 1.2727 | 1.4461 | met |
+| Peak at the highest select over peak at the lowest select | at least 1.25 | 1.2835 |  | ss_cold | 1.2835 | 1.3519 | met |
+| Output peak-time shift after a 20 mV step on vdd, extracted core | at most 3 | 10.278 | ps | ss_cold | 1.5194 | 10.278 | missed, in signoff/pending |
+| Sigma of Vbias - Vcc - VBE(Q2) under mismatch, untrimmed, schematic | at most 10 | 10.32 | mV | tt, sigma of 30 samples | 10.32 | 10.32 | missed, in signoff/pending |
 | Whole circuit: periods right of 2 with enable low and 8 with enable high, typical corner | at least 10 | 10 |  | tt | 10 | 10 | met |
 | Whole circuit: periods right of 2 with enable low and 8 with enable high, every corner | at least 10 | 10 |  | tt | 10 | 10 | met |
-| Vbias buffer loop phase margin with its decoupling and the core as load | at least 55 | 75.434 | deg | ss_cold sel=0 | 75.434 | 77.807 | met |
-| Time from supplies valid to pulses within 10% of their settled peak | at most 100 | 48.058 | ns | ss_cold | 33.934 | 48.058 | met |
-| Largest collector-emitter voltage of any npn13G2 while the supplies ramp, highest select | at most 1.6 | 1.4517 | V | ss_cold | 1.2739 | 1.4517 | met |
+| Vbias buffer loop phase margin with its decoupling and the core as load | at least 55 | 75.435 | deg | ss_cold sel=0 | 75.435 | 77.946 | met |
+| Time from supplies valid to pulses within 10% of their settled peak | at most 100 | 49.054 | ns | ss_cold | 34.939 | 49.054 | met |
+| Largest collector-emitter voltage of any npn13G2 while the supplies ramp, highest select | at most 1.6 | 1.4494 | V | ss_cold | 1.2771 | 1.4494 | met |
 | Model peak against the transistors, selects not used in the fit | at most 10 |  | % |  |  |  | not measured, no bench yet |
-| Spread of the three measured peaks of the pulse bench, share of their mean | at most 1 | 0.54927 | % | tt sel=0 | 0.10617 | 0.54927 | met |
-| Drift of the ten measured peaks of the ripple bench, the 100 MHz ripple fitted out | at most 1 | 1.077 | % | tt sel=0 | 0.34574 | 1.077 | missed, in signoff/pending |
-| Spread of the measured peaks of the select bench, worse select | at most 1 | 0.41948 | % | tt | 0.10619 | 0.41948 | met |
-| Smallest settled peak with vcc ripple, lowest select, +31 mV (+3 sigma of vbias) in series with vtap | at least 80 | 96.344 | mV | ff_cold sel=0 vtap_offset=0.031 | 96.344 | 96.344 | met |
-| Largest npn13G2 collector-emitter voltage with vcc ripple, highest select, -31 mV (-3 sigma of vbias) in series with vtap | at most 1.6 | 1.3137 | V | ff_hot sel=3 vtap_offset=-0.031 | 1.3137 | 1.3137 | met |
-| First pulse after the operating point and after a 10 ns pause, off the settled peak | at most 10 | 10.28 | % | ss_cold sel=0 | 3.2876 | 10.28 | missed, in signoff/pending |
-| First pulse after the operating point and after a 10 ns pause, off the settled peak time | at most 3 | 2.4832 | ps | ff_hot sel=0 | 0.053795 | 2.4832 | met |
-| Ringing of the first pulse after the operating point and after a 10 ns pause | at most 20 | 21.458 | % | ff_cold sel=0 | 9.5177 | 21.458 | missed, in signoff/pending |
-| Smallest first pulse after a pause, lowest select | at least 80 | 84.237 | mV | ss_hot sel=0 | 84.237 | 144.31 | met |
-| Settled shift of the pulses against vdd after a 20 mV step on vdd, trigger to peak | at least -0.1, at most 0.1 | -0.51329 | ps/mV | ss_cold | -0.51329 | -0.046449 | missed, in signoff/pending |
-| Q2 rest current at the lowest select, design 10 mA within 15 % over temperature | at least 8.5, at most 11.5 | 10.466 | mA | ff_cold sel=0 | 9.9006 | 10.466 | met |
-| Q2 rest current at the highest select, design 4.5 mA within 15 % over temperature | at least 3.825, at most 5.175 | 4.6252 | mA | ff_cold sel=3 | 4.4418 | 4.6252 | met |
-| Q2's VT/I + R_E at its rest current, at most half the tank impedance of 28 ohm | at most 14 | 11.473 | ohm | ss_hot sel=3 | 4.2531 | 11.473 | met |
-| Coil current at rest, I_Q1 - I_Q2, positive with room for the kick | at least 10 | 21.238 | mA | ss_hot sel=0 | 21.238 | 30.464 | met |
+| Largest excursion after the main lobe, share of peak, slow transistors at -40 C and high supplies, highest select | at most 20 | 15.425 | % | ss_cold sel=3 vcc=1.05 vdd=1.32 vddh=3.63 | 15.425 | 15.425 | met |
+| Spread of the three measured peaks of the pulse bench, share of their mean | at most 1 | 0.51374 | % | ss_hot sel=3 | 0.10057 | 0.51374 | met |
+| Drift of the ten measured peaks of the ripple bench, the 100 MHz ripple fitted out | at most 1 | 1.2635 | % | ss_hot sel=1 | 0.32442 | 1.2635 | missed, in signoff/pending |
+| Spread of the measured peaks of the select bench, worse select | at most 1 | 0.22734 | % | ss_hot | 0.12413 | 0.22734 | met |
+| Smallest settled peak with vcc ripple, lowest select, +31 mV (+3 sigma of vbias) in series with vtap | at least 80 | 66.189 | mV | ff_cold sel=0 vtap_offset=0.031 | 66.189 | 66.189 | missed, in signoff/pending |
+| Largest npn13G2 collector-emitter voltage with vcc ripple, highest select, -31 mV (-3 sigma of vbias) in series with vtap | at most 1.6 | 1.2967 | V | ff_hot sel=3 vtap_offset=-0.031 | 1.2967 | 1.2967 | met |
+| First pulse after the operating point and after a 10 ns pause, off the settled peak | at most 10 | 11.054 | % | ss_cold sel=0 | 5.393 | 11.054 | missed, in signoff/pending |
+| First pulse after the operating point and after a 10 ns pause, off the settled peak time | at most 3 | 1.3036 | ps | ff_cold sel=3 | 0.29489 | 1.3036 | met |
+| Ringing of the first pulse after the operating point and after a 10 ns pause | at most 20 | 19.856 | % | ss_cold sel=3 | 7.82 | 19.856 | met |
+| Smallest first pulse after a pause, lowest select | at least 80 | 79.892 | mV | ss_hot sel=0 | 79.892 | 114.44 | missed, in signoff/pending |
+| Settled shift of the pulses against vdd after a 20 mV step on vdd, trigger to peak | at least -0.1, at most 0.1 | -0.49342 | ps/mV | ss_cold | -0.49342 | -0.046779 | missed, in signoff/pending |
+| Q2 rest current at the lowest select, design 10 mA within 15 % over temperature | at least 8.5, at most 11.5 | 10.47 | mA | ff_cold sel=0 | 9.9042 | 10.47 | met |
+| Q2 rest current at the highest select, design 5.3 mA within 15 % over temperature | at least 4.505, at most 6.095 | 5.1888 | mA | ss_hot sel=3 | 5.1888 | 5.4082 | met |
+| Q2's VT/I + R_E at its rest current, at most half the tank impedance of 28 ohm | at most 14 | 10.419 | ohm | ss_hot sel=3 | 4.2524 | 10.419 | met |
+| Coil current at rest, I_Q1 - I_Q2, positive with room for the kick | at least 10 | 20.741 | mA | ss_hot sel=0 | 20.741 | 29.013 | met |
 | The supply-step deck with a 0 mV step, run against its twin | at most 0.1 | 0 | ps | tt vstep=0 | 0 | 0 | met |
-| A 10 mV offset in series with vtap, as read by the vbias_mc figure | at least 9.5, at most 10.5 | 13.056 | mV | ff_cold offset_read=1 sel=0 | 11.121 | 13.056 | missed, in signoff/pending |
-| A 10 mV offset in series with vtap, as read by the vbias_mc figure with vout in place of vcc | at least 9.5, at most 10.5 | 9.9491 | mV | ss_hot offset_read=1 sel=0 | 9.9491 | 9.9737 | met |
-| Q2 current on a settled 1 GHz train against its rest current, lowest select | at least -3, at most 3 | -0.27163 | % | ff_cold sel=0 | -0.27163 | -0.15025 | met |
-| Phase margin of the loop that sets the replica current, with the core as load | at least 55 | 73.463 | deg | ff_hot sel=0 | 73.463 | 80.563 | met |
-| Trigger stopped, 20 mV step on vdd: no lobe reaches the 40 mV that counts as a pulse | at most 40 | 3.6704 | mV | ff_cold | 3.5838 | 3.6704 | met |
-| Current that the die draws from the vcc supply with enable low, lowest select | at least 1 | 17.441 | mA | ss_hot sel=0 | 17.441 | 19.912 | met |
-| Largest npn13G2 collector-emitter voltage while vddh ramps last, over 300 ns | at most 1.6 | 1.454 | V | ss_cold | 1.2848 | 1.454 | met |
+| A 10 mV offset in series with vtap, as read by the vbias_mc figure | at least 9.5, at most 10.5 | 13.058 | mV | ff_cold offset_read=1 sel=0 | 11.227 | 13.058 | missed, in signoff/pending |
+| A 10 mV offset in series with vtap, as read by the vbias_mc figure with vout in place of vcc | at least 9.5, at most 10.5 | 9.9462 | mV | ss_hot offset_read=1 sel=0 | 9.9462 | 9.9712 | met |
+| Q2 current on a settled 1 GHz train against its rest current, lowest select | at least -3, at most 3 | -0.27343 | % | ff_cold sel=0 | -0.27343 | -0.1491 | met |
+| Phase margin of the loop that sets the replica current, with the core as load | at least 55 | 73.462 | deg | ff_hot sel=0 | 73.462 | 80.251 | met |
+| Trigger stopped, 20 mV step on vdd: no lobe reaches the 40 mV that counts as a pulse | at most 40 | 0.0049203 | mV | ff_hot | 0.0021422 | 0.0049203 | met |
+| Current that the die draws from the vcc supply with enable low, lowest select | at least 1 | 17.058 | mA | ss_hot sel=0 | 17.058 | 19.387 | met |
+| Largest npn13G2 collector-emitter voltage while vddh ramps last, over 300 ns | at most 1.6 | 1.4536 | V | ss_cold | 1.2821 | 1.4536 | met |
 | Receiver delay from the trigger's falling zero crossing to cut, change per mV of vdd | at least -0.05, at most 0.05 | 0.030375 | ps/mV | ff_hot | -0.00775 | 0.030375 | met |
 
 The drawn core, on its own configuration (signoff/nlqsi_core.toml), is DRC and LVS clean, is
@@ -130,12 +133,15 @@ longer in the later runs, so the load of the machine moves this figure by tens o
 
 ### Trigger rate
 
-The pulse rows hold for a continuous 1 GHz sine, and that is the only rate stated so far. The
-restart bench starts the trigger from the operating point and again after a 10 ns pause: the first
-pulse reaches 84 mV or more at sel 0 and lies within 2.5 ps of the settled pulses, but it rings
-by 21.5 % at ff_cold and sel 0, over the 20 % row. A 100 MHz trigger at ff_cold rang by 21.7 % on
-every pulse (a run outside CI, on the netlists before the last change to the bias mirror), so
-bursts and rates below 1 GHz wait for restart_ringing.
+The pulse rows hold for a continuous 1 GHz sine. The restart bench starts the trigger from the
+operating point and again after a 10 ns pause: the first pulse lies within 1.3 ps of the settled
+pulses and rings by 19.9 % or less, but at ss_hot and sel 0 it reaches 79.9 mV across the load,
+short of 80 mV (row restart_first_peak, in signoff/pending). A 100 MHz trigger
+(bench/slow_trigger.spice, run outside CI on the netlists of the CI run, core extracted) gives 80.8
+to 81.2 mV across the load at ss_hot and sel 0, with 5.12 ps FWHM, and rings by 16.1 % at ff_cold
+and sel 0. Its pulses move later by about 100 ps at ss_hot and 140 ps at ff_cold over the first 30
+ns, while the receiver's coupling settles. Bursts and rates below 1 GHz therefore wait on
+restart_first_peak.
 
 ## Set-up and use
 
@@ -164,9 +170,9 @@ circuit with the extracted core and the other blocks as schematics) run from sig
 `make delay-slope` sweeps the trigger-to-cut delay of the receiver against vdd at every corner and
 writes the slopes to doc/delay_slope.txt. review/crossed.toml adds crossed corners for runs outside
 CI (`signoff sim review/crossed.toml BENCH --corner NAME`). At those corners the receiver's delay
-slope reads -0.059 ps/mV at sf_cold, past the 0.05 ps/mV of its row, and q2_rest loses its
-operating point at fs_cold and sel 2. Both stand in signoff/pending, and the design review lists
-every crossed-corner result. `make plot` writes doc/nlqsi_core.png, the picture of the drawn core
+slope reads -0.059 ps/mV at sf_cold, past the 0.05 ps/mV of its row, and the pulse bench loses
+its operating point at ss_cold_bcs with the high supplies and sel 3. Both stand in signoff/pending,
+and the design review lists every crossed-corner result. `make plot` writes doc/nlqsi_core.png, the picture of the drawn core
 below, from the GDS.
 
 Two faults are planted in copies of the project during the sign-off: RSET of the Vbias generator
