@@ -82,7 +82,7 @@ secondary's cold end sits, and pulse figures are read on a settled train, after 
 | Largest collector-emitter voltage of any npn13G2, vcc ripple, extracted core | at most 1.6 | 1.4461 | V | ss_cold sel=3 | 1.2727 | 1.4461 | met |
 | Peak at the highest select over peak at the lowest select | at least 1.25 | 1.2835 |  | ss_cold | 1.2835 | 1.3519 | met |
 | Output peak-time shift after a 20 mV step on vdd, extracted core | at most 3 | 10.278 | ps | ss_cold | 1.5194 | 10.278 | missed, in signoff/pending |
-| Sigma of Vbias - Vcc - VBE(Q2) under mismatch, untrimmed, schematic | at most 10 | 10.32 | mV | tt, sigma of 30 samples | 10.32 | 10.32 | missed, in signoff/pending |
+| Sigma of Vbias - Vcc - VBE(Q2) under mismatch, untrimmed, schematic | at most 10 | 10.32 | mV | tt, extracted core, sigma of 30 samples | 10.32 | 10.32 | missed, in signoff/pending |
 | Whole circuit: periods right of 2 with enable low and 8 with enable high, typical corner | at least 10 | 10 |  | tt | 10 | 10 | met |
 | Whole circuit: periods right of 2 with enable low and 8 with enable high, every corner | at least 10 | 10 |  | tt | 10 | 10 | met |
 | Vbias buffer loop phase margin with its decoupling and the core as load | at least 55 | 75.435 | deg | ss_cold sel=0 | 75.435 | 77.946 | met |
