@@ -115,7 +115,7 @@ Findings
      - The core is drawn by layout/nlqsi_core.tcl in batch Magic, passes the kit's DRC and LVS in
        signoff/nlqsi_core.toml, and every bench of signoff/citep.toml simulates its netlist
        extracted with capacitance, with the other blocks as schematics.
-     - signoff run signoff/nlqsi_core.toml (drc, lvs, row core_fwhm, 4.08 to 6.49 ps, met). Every row of
+     - signoff run signoff/nlqsi_core.toml (drc, lvs, row core_fwhm, 3.69 to 5.12 ps, met). Every row of
        signoff/citep.toml.
    * - RV1
      - serious

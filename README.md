@@ -8,19 +8,20 @@ and Babakhani, "A Nonlinear Q-Switching Impedance Technique for Picosecond Pulse
 Silicon", IEEE Transactions on Microwave Theory and Techniques, 2016, sections II and III.
 
 Q1 (two npn13G2 of Nx 8) carries the coil current of the 40 pH tank. Its emitters share a tail with
-a dummy pair Q1d, whose collectors go to vcc, and an NMOS sink of about 32.5 mA sets the tail current, so the
-coil current does not depend on Q1's base drive. At rest the switch MON holds Q1's base at vhi,
-300 mV above Q1d's base level vmid, and Q1 takes the whole tail. On the trigger's falling edge the
-core's last driver turns MON off and kicks the discharge device Q3 through a capacitor, Q3 empties
-Q1's base within a few picoseconds, the tail moves to Q1d, and the energy stored in the coil kicks
-the tank node (vout) upward. A one-shot ends the kick after about 170 ps and MON turns Q1 on again.
-A second npn13G2 (Q2), with its emitter on vout and its base and collector on vbias, conducts at
-rest and keeps the tank overdamped. It turns off while vout rises, so one underdamped half-cycle
-forms, and turns on again as vout falls back, which kills the ringing. The amplitude select sets
-Q2's rest current, from 10 mA at sel 0 to 5.3 mA at sel 3. A one-emitter replica of Q2 (Qr) sits beside it in the core, also with its
-emitter on vout. The Vbias generator feeds Qr an eighth of the selected current, made from the
-reference current and an rppd ratio, and the buffer holds vbias at Qr's base, so Q2 carries eight
-times Qr's current at every corner and whatever the trigger's duty.
+a dummy pair Q1d, whose collectors go to vcc, and an NMOS sink of about 32.5 mA sets the tail
+current, so the coil current does not depend on Q1's base drive. At rest the switch MON holds Q1's
+base at vhi, 300 mV above Q1d's base level vmid, and Q1 takes the whole tail. On the trigger's
+falling edge the core's last driver turns MON off and kicks the discharge device Q3 through a
+capacitor, Q3 empties Q1's base within a few picoseconds, the tail moves to Q1d, and the energy
+stored in the coil kicks the tank node (vout) upward. A one-shot ends the kick after about 170 ps
+and MON turns Q1 on again. A second npn13G2 (Q2), with its emitter on vout and its base and
+collector on vbias, conducts at rest and keeps the tank overdamped. It turns off while vout rises,
+so one underdamped half-cycle forms, and turns on again as vout falls back, which kills the ringing.
+The amplitude select sets Q2's rest current, from 10 mA at sel 0 to 5.3 mA at sel 3. A one-emitter
+replica of Q2 (Qr) sits beside it in the core, also with its emitter on vout. The Vbias generator
+feeds Qr an eighth of the selected current, made from the reference current and an rppd ratio, and
+the buffer holds vbias at Qr's base, so Q2 carries eight times Qr's current at every corner and
+whatever the trigger's duty.
 
 The bias mirror makes the core's levels from the reference current. A source follower from vddh
 holds vhi within about 10 mV while MON recharges Q1's base every period, and the tail reference
@@ -116,20 +117,20 @@ secondary's cold end sits, and pulse figures are read on a settled train, after 
 
 The drawn core, on its own configuration (signoff/nlqsi_core.toml), is DRC and LVS clean, is
 extracted with capacitance, and meets core_fwhm (FWHM at sel 0 with the drawn core extracted, at
-most 10 ps) at 4.08 to 6.49 ps, worst at ss_hot, so that configuration ends SIGNOFF PASS. The
-core measures 723 by 419 um (3.03e5 um2 of layout area as signoff reports it), most of it the vcc
-bank of 30 cap_cmim units and the other capacitor fields.
+most 10 ps) at 3.69 to 5.12 ps, worst at ss_hot, so that configuration ends SIGNOFF PASS. The core
+measures 723 by 419 um (3.03e5 um2 of layout area as signoff reports it), most of it the vcc bank of
+30 cap_cmim units and the other capacitor fields. Its cap_cmim area, about 170000 um2, stays under
+the 174800 um2 a chip that the kit's rule MIM.gR recommends.
 
 The rows still missed stand in signoff/pending with their figures, and doc/attempts.rst records
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
 
-One whole CI run (`time .ci/run` on a clean clone, which runs the tests and both configurations)
-took 175.0 user CPU minutes and 23.9 minutes of wall time on 8 cores in the last run, and 187.0
-minutes and 25.6 minutes in the run before it on the same code, whose figures the table quotes.
-That is over the budget of 150 user CPU minutes. An earlier run of nearly the same benches took
-144.6 user CPU minutes and 20.1 minutes, and the benches that did not change ran about a third
-longer in the later runs, so the load of the machine moves this figure by tens of percent. The longest bench is supply_step, 34.3 CPU minutes for its 10 runs (two
-35 ns transients each), and the longest single run is a startup run of 279 s.
+One whole CI run (`time .ci/run` on a clean clone, with an empty HOME, which runs the tests and both
+configurations) took 180.5 user CPU minutes and 25.5 minutes of wall time on 8 cores in the run that
+the table quotes. That is over the budget of 150 user CPU minutes, as the run before it on the
+previous design was (175.0 minutes). The benches that take the most are ripple, supply_step and
+pulse, whose runs took 33.9, 28.2 and 26.2 minutes of wall time in all, each run on one core, and
+the longest single run is a startup run of 238 s.
 
 ### Trigger rate
 
