@@ -209,9 +209,9 @@ Findings
        79.9 mV at ss_hot, open).
    * - R12
      - serious
-     - Read across the load, sel 0 gave 76.0 mV at ss_hot and sel 3 rang 20.7 % at ss_cold.
-     - Q2 at 5.3 mA at sel 3, a larger kick, a 40 pF vdr bank.
-     - pulse and ripple (rows ringing, peak_with_ripple).
+     - Across the load the run before the fix read 76.0 mV (ss_hot, sel 0) and 20.7 % ringing (ss_cold, sel 3).
+     - Q2 5.3 mA at sel 3, larger kick, 40 pF vdr bank.
+     - pulse, ripple (rows ringing, peak_with_ripple).
 
 The revised core that answers R5, R7, R9 and R11 (Q1 and Q1d steered from one tail sink, a
 one-shot kick of Q3, the replica Qr on vout) and the regulated rail of R8 were reviewed before

@@ -301,25 +301,26 @@ benches on the extracted netlist with the capacitors edited in, and one build wi
 MIM area over the recommended maximum
 -------------------------------------
 
-A vdr bank of 100 pF took 18 more cap_cmim units of 58 um and put the core's MIM area at
-210000 um2, over the 174800 um2 that the kit's rule MIM.gR recommends for a chip, which the
-sign-off's DRC reports. The bank is held to the eight free slots of the field (40 pF), which
-leaves the core at 170000 um2 of MIM and at its old outline.
+A vdr bank of 100 pF took 18 more cap_cmim units of 58 um, and the DRC of the core's configuration
+on that layout reported 210137.5 um2 of MIM, over the 174800 um2 that the kit's rule MIM.gR
+recommends for a chip. The bank is held to the eight free slots of the field (40 pF), which leaves
+169809 um2 of MIM in the GDS of the CI run quoted in the README, at the core's old outline.
 
 Kick capacitor over the kick via
 --------------------------------
 
 A 14 um square CKICK grew down onto the Metal5 of the via stack that brings kick up to its top
-plate, so LVS found kick and base_q3 joined. At 12.5 um square the top plate came within 1.64 um
+plate, so LVS found kick and base_q3 joined (signoff run signoff/nlqsi_core.toml --only drc,lvs). At 12.5 um square the top plate came within 1.64 um
 of the stack's TopMetal1 pad, a TM1.b notch. CKICK is now 17 by 11.5 um, wider rather than taller,
 and the TopMetal1 strap over the stack is 4.2 um wide, so that it covers the pad.
 
 Q3 bias fed from vdd
 --------------------
 
-Feeding vq3 from a PMOS mirror on vdd instead of vddh saved 0.84 mW, but Q3 was then biased before
-vbias had settled, and during start-up at ss_cold Q1 saw 1.54 to 1.60 V of collector-emitter
-voltage against 1.45 V. vq3 stays on vddh.
+Feeding vq3 from a PMOS mirror on vdd instead of vddh saved 0.87 mW at tt and sel 3, but Q3
+was then biased before vbias had settled, and during start-up at ss_cold Q1 saw 1.54 to 1.60 V of
+collector-emitter voltage against 1.45 V (pulse and startup runs on the extracted netlist, edited
+so). vq3 stays on vddh.
 
 Operating point of vbias_mc at ff_cold and sel 3
 ------------------------------------------------
@@ -327,5 +328,5 @@ Operating point of vbias_mc at ff_cold and sel 3
 With Q2 at 5.3 mA at the highest select, the first operating point of vbias_mc at ff_cold and
 sel 3 sent Q3's thermal node to NaN, and the offset reads of that corner had no value. Gmin and
 source stepping, a starting guess for base_q3 and more Newton iterations did not help. A shunt of
-100 Mohm from every node in that deck, in place of the simulator options' 1 Gohm, converges every
-run and mismatch sample, and leaks 30 nA at most.
+100 Mohm from every node in that deck, in place of the simulator options' 1 Gohm, converged every
+run and mismatch sample in the CI run quoted in the README, and leaks 30 nA at most.

@@ -299,7 +299,7 @@ T {half of q3, sinks tens of ma for a few ps} 2190 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 320 0 0 {name=CKICK model=cap_cmim w=17e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 290 0 1 {name=l_CKICK_c0 lab=kick}
 C {devices/lab_pin.sym} 2080 350 0 1 {name=l_CKICK_c1 lab=base_q3}
-T {295 ff, well above the q3 base capacitance: the cut at ss rides on its charge; wide, so it clears the kick via} 2190 310 0 0 0.2 0.2 {}
+T {293 ff, well above the q3 base capacitance: the cut at ss rides on its charge; wide, so it clears the kick via} 2190 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2080 480 0 0 {name=RQ3
 w=0.5e-6
 l=0.58e-6
@@ -348,7 +348,7 @@ m=1
 }
 C {devices/lab_pin.sym} 3120 450 0 1 {name=l_RDD_P lab=vdr}
 C {devices/lab_pin.sym} 3120 510 0 1 {name=l_RDD_M lab=vdr_deq}
-T {7 ohm de-q} 3230 470 0 0 0.2 0.2 {}
+T {7 ohm, near the bond wire's 5 ohm against cdd, so the rail settles in about a cycle} 3230 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 640 0 0 {name=CDD model=cap_cmim w=58e-6 l=58e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 610 0 1 {name=l_CDD_c0 lab=vdr_deq}
 C {devices/lab_pin.sym} 3120 670 0 1 {name=l_CDD_c1 lab=vss}

@@ -180,7 +180,7 @@ m=1
 }
 C {devices/lab_pin.sym} 3140 -30 0 1 {name=l_RSTEP32_P lab=tap3}
 C {devices/lab_pin.sym} 3140 30 0 1 {name=l_RSTEP32_M lab=tap2}
-T {520 ohm, sel 3 to sel 2} 3210 -10 0 0 0.2 0.2 {}
+T {485 ohm, sel 2, q2 at 6.5 ma} 3210 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1880 200 0 0 {name=RSTEP21
 w=2u
 l=5.04u
@@ -192,7 +192,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1880 170 0 1 {name=l_RSTEP21_P lab=tap2}
 C {devices/lab_pin.sym} 1880 230 0 1 {name=l_RSTEP21_M lab=tap1}
-T {700 ohm, sel 2 to sel 1} 1950 190 0 0 0.2 0.2 {}
+T {655 ohm, sel 1, q2 at 8.2 ma} 1950 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RSTEP10
 w=2u
 l=5.04u
@@ -204,7 +204,7 @@ m=1
 }
 C {devices/lab_pin.sym} 2300 170 0 1 {name=l_RSTEP10_P lab=tap1}
 C {devices/lab_pin.sym} 2300 230 0 1 {name=l_RSTEP10_M lab=tap0}
-T {700 ohm, sel 1 to sel 0} 2370 190 0 0 0.2 0.2 {}
+T {655 ohm, sel 0, q2 at 10 ma} 2370 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2720 200 0 0 {name=CWTAP0 value=5f m=1}
 C {devices/lab_pin.sym} 2720 170 0 1 {name=l_CWTAP0_P lab=tap0}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=l_CWTAP0_M lab=vss}

@@ -119,8 +119,9 @@ The drawn core, on its own configuration (signoff/nlqsi_core.toml), is DRC and L
 extracted with capacitance, and meets core_fwhm (FWHM at sel 0 with the drawn core extracted, at
 most 10 ps) at 3.69 to 5.12 ps, worst at ss_hot, so that configuration ends SIGNOFF PASS. The core
 measures 723 by 419 um (3.03e5 um2 of layout area as signoff reports it), most of it the vcc bank of
-30 cap_cmim units and the other capacitor fields. Its cap_cmim area, about 170000 um2, stays under
-the 174800 um2 a chip that the kit's rule MIM.gR recommends.
+30 cap_cmim units and the other capacitor fields. Its MIM area, 169809 um2 in the GDS that the CI run
+drew, stays under the 174800 um2 a chip that the kit's rule MIM.gR recommends, which the core's DRC
+checks.
 
 The rows still missed stand in signoff/pending with their figures, and doc/attempts.rst records
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
