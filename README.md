@@ -127,11 +127,12 @@ The rows still missed stand in signoff/pending with their figures, and doc/attem
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
 
 One whole CI run (`time .ci/run` on a clean clone, with an empty HOME, which runs the tests and both
-configurations) took 180.5 user CPU minutes and 25.5 minutes of wall time on 8 cores in the run that
-the table quotes. That is over the budget of 150 user CPU minutes, as the run before it on the
-previous design was (175.0 minutes). The benches that take the most are ripple, supply_step and
-pulse, whose runs took 33.9, 28.2 and 26.2 minutes of wall time in all, each run on one core, and
-the longest single run is a startup run of 238 s.
+configurations) took 164.5 user CPU minutes and 23.1 minutes of wall time on 8 cores in the last
+run, and 180.5 minutes and 25.5 minutes in the run before it, on netlists that gave the same
+figures. That is over the budget of 150 user CPU minutes; the load of the machine moves it by about
+a tenth. The benches that take the most are ripple, supply_step and pulse, whose runs took 27.1,
+26.4 and 22.3 minutes of wall time in all in the last run, each run on one core, and the longest
+single run is a startup run of 258 s.
 
 ### Trigger rate
 
