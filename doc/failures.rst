@@ -228,6 +228,18 @@ then found sources that reached vss only through the substrate, because the midd
 finger lies 100 um from the tap row. Two 100 um fingers per device, with the source contacts at
 both ends, pass DRC and LVS.
 
+Sink fingers beyond the tie distance of LU.b
+--------------------------------------------
+
+The two 100 um fingers of each tail sink device had their only substrate tie in the row under the
+sources, so the upper 80 um of every finger, and of MTD, lay further than the 20 um that the kit's
+rule LU.b allows from a tie. signoff's DRC passed the layout because the kit's deck flags an N+Activ
+shape only when no tie reaches any part of it. The fix is a tie strip, 0.46 um wide and contacted
+along its length to Metal1, up the gap left of the first column and after every second column,
+footed on the vss bus through Via1; layout/latchup.py reads LU.b for every part of the N+Activ and
+finds no miss. With the strips, core_pulse at tt (signoff sim, extracted core) reads 4.062 ps and
+118.79 mV, against 4.063 ps and 118.86 mV without them.
+
 Mismatch samples without an operating point
 -------------------------------------------
 

@@ -349,6 +349,18 @@ proc tap {kind x1 y1 x2 y2} {
     return [list [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]]
 }
 
+# vertical substrate tie strip 0.46 um wide centred on x, from the vss bus at y1 up to y2:
+# its foot lands on the bus through via1, and Metal1 runs its length over the contacts
+proc tie_strip {x y1 y2} {
+    set x1 [expr {$x - 0.23}]
+    set x2 [expr {$x + 0.23}]
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+    rect m2 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y1 + 1.0}]
+    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.12}] [expr {$x2 - 0.1}] [expr {$y1 + 0.88}]
+}
+
 # TopMetal2 pad on a plate
 proc tv2 {x y} {
     rect via6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
@@ -595,6 +607,18 @@ proc group_sink {x y} {
         rect m4 [expr {$xd - $hw}] [expr {$y0 + 2.0}] [expr {$xd + $hw}] $ytop
         rect via4 [expr {$xd - $hw + 0.2}] [expr {$ytop - 1.6}] [expr {$xd + $hw - 0.2}] [expr {$ytop - 0.1}]
     }
+    # The row tap lies under the sources, and a 100 um finger reaches far beyond 20 um of it (LU.b),
+    # so tie strips run up the gaps: one left of the first column, shared with MTD, and one after
+    # every second column, which keeps every part of each column within 5.7 um of a tie. Each strip
+    # ends 0.5 um short of the top of the finger, clear of the gate line.
+    for {set r 0} {$r < $rows} {incr r} {
+        set cy [expr {$y0 + ($r + 0.5) * $rp + 0.7}]
+        set yt [expr {$cy + $wf / 2.0 - 0.5}]
+        set gaps [list [expr {$x0 - 2.0}]]
+        for {set c 1} {$c < $cols - 1} {incr c 2} { lappend gaps [expr {$x0 + ($c + 1) * $cp}] }
+        foreach xg $gaps { tie_strip $xg [expr {$ybot - 1.5}] $yt }
+    }
+
     set tail [list [expr {$x0 + $cp / 2.0 - 2.0}] [expr {$ytop - 1.7}] $x [expr {$ytop + 0.8}]]
     rect m5 {*}$tail
 

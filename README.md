@@ -123,6 +123,14 @@ measures 723 by 419 um (3.03e5 um2 of layout area as signoff reports it), most o
 drew, stays under the 174800 um2 a chip that the kit's rule MIM.gR recommends, which the core's DRC
 checks.
 
+The kit's latch-up rule LU.b asks that no part of N+Activ outside NWell lie further than 20 um
+from a substrate tie. The kit's KLayout deck flags an N+Activ shape only when no tie reaches any of
+it, so signoff's DRC does not read the rule for each part; layout/latchup.py does, growing the
+kit's substrate ties through the substrate in 0.25 um steps up to the kit's LU_b value, and the
+tests run it on the drawn core. The tail sink's 100 um fingers carry tie strips up the gaps
+between its columns, which leaves no part of any finger more than 5.7 um from a tie, and the
+reading finds no miss in the GDS that `make layout` draws.
+
 The rows still missed stand in signoff/pending with their figures, and doc/attempts.rst records
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
 
@@ -181,7 +189,9 @@ below, from the GDS.
 Two faults are planted in copies of the project during the sign-off: RSET of the Vbias generator
 drawn with its width and length swapped (tests/cases/faults/rset_swapped.patch, caught by the Q2
 rest-current row) and a missing Via1 between Q2's bases and the vbias strap in the layout script
-(tests/cases/faults/q2_via_missing.patch, caught by LVS).
+(tests/cases/faults/q2_via_missing.patch, caught by LVS). A third, the tail sink drawn without its
+tie strips (tests/cases/faults/sink_ties_missing.patch), is planted by the tests in a copy of the
+layout script and caught by the LU.b reading.
 
 ![Drawn core](doc/nlqsi_core.png)
 
@@ -190,11 +200,11 @@ rest-current row) and a missing Via1 between Q2's bases and the vbias strap in t
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
-| layout/ | the drawn core as a Magic Tcl script |
+| layout/ | the drawn core as a Magic Tcl script, its plot and its LU.b reading |
 | spice/ | top level and the lumped tank and coupler, hand-written SPICE |
 | bench/ | ngspice testbenches and the package fixture |
 | measure/ | pulse measurements (FWHM, ringing, peak, peak time, pulse count, settle time) and the loop-gain breaker |
-| tests/ | pytest tests of the measurements, with their inputs and the planted faults in tests/cases/ |
+| tests/ | pytest tests of the measurements and the LU.b reading, with their inputs and the planted faults in tests/cases/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | review/ | the crossed-corner configuration, run outside CI |
 | doc/ | design review, design failures, attempts on open rows, the receiver delay record, the layout plot |
