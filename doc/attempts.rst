@@ -32,7 +32,7 @@ select.
    current meets Q2, which carries little current once vout is back at vcc. The baseline run
    reads 20.73 % at ss_cold and sel 3, 20.10 % at tt and sel 3, and 20.71 % at sel 3 with slow
    transistors at -40 C and the high supplies. Q2's rest current at the highest select went from
-   4.5 to 5.3 mA, and the CI run reads 19.08 % at ss_cold and sel 3, 18.17 % at ss_hot, 16.31 %
+   4.5 to 5.3 mA, and the CI run reads 19.09 % at ss_cold and sel 3, 18.18 % at ss_hot, 16.30 %
    at tt and 15.43 % at the slow cold crossing. A Q2 of Nx 12 at the same current read 20.2 % in
    a pulse run at ss_cold and sel 3 on the extracted netlist with the device edited, so the
    emitter resistance is not the lever.
@@ -97,7 +97,7 @@ ripple on vcc at every corner.
 2. The tail-steered core with 33 mA of tail and Q2 at 10 mA at sel 0. The baseline run reads
    76.0 mV at ss_hot, where Q3 empties Q1's base slowly and vdr sags by about 70 mV at each kick.
 3. Met. CKICK from 165 to 293 fF, MPB from 72 to 96 um, and the vdr de-Q bank from 10 to 40 pF
-   behind 7 ohm. The CI run reads 85.6 mV at ss_hot and 109.1 to 125.0 mV at the other corners.
+   behind 7 ohm. The CI run reads 85.6 mV at ss_hot and 109.1 to 124.6 mV at the other corners.
 
 path_slope
 ----------
@@ -107,8 +107,8 @@ transients keep 1 ps of the 3 ps that a 20 mV step is allowed.
 
 1. The regulated rail of supply_step attempt 2, on the schematic: -0.129 ps/mV at tt, -0.448 at
    ss_hot and -0.067 at ff_cold, and no operating point at ss_cold. Without the rail the baseline
-   run reads -0.513 ps/mV at ss_cold, and the CI run -0.493 at ss_cold, -0.446 at ss_hot, -0.183
-   at tt and -0.068 and -0.047 at the ff corners.
+   run reads -0.513 ps/mV at ss_cold, and the CI run -0.494 at ss_cold, -0.446 at ss_hot, -0.183
+   at tt and -0.067 and -0.047 at the ff corners.
 
 vbias_sigma
 -----------
@@ -131,8 +131,8 @@ fitted out.
 
 1. vhi on a follower and itail fed from vdd, so that neither sags for tens of nanoseconds, and ten
    settling periods before the ten measured ones. The baseline run reads 1.23 % at ss_hot and
-   sel 0, and the CI run 1.26 % at ss_hot and sel 1, 1.24 % at ss_hot and sel 2 and 1.18 % at
-   ss_hot and sel 0, with 0.32 to 0.97 % in the other 17 runs. The peaks still rise over the
+   sel 0, and the CI run 1.31 % at ss_hot and sel 1, 1.26 % at ss_cold and sel 0, 1.14 % at ss_hot
+   and sel 0 and 1.09 % at ss_hot and sel 2, with 0.39 to 0.96 % in the other 16 runs. The peaks still rise over the
    measured periods. In a pulse run at ss_hot and sel 0 on the baseline netlists, itail fell from
    374 to 349 mV at the first pulse and was still rising by 0.2 mV a period 13 ns in. With
    self-heating turned off in Q1 and Q1d, a ripple run at ss_hot and sel 0 on the extracted
@@ -146,7 +146,7 @@ The first pulse after the operating point and after a 10 ns pause must lie withi
 settled peak of the same burst.
 
 1. The settled train of R5, with bursts of twelve periods, long enough to settle. The baseline run
-   reads 10.47 % at ss_cold and sel 0, and the CI run 11.05 % there and 5.4 to 9.1 % elsewhere.
+   reads 10.47 % at ss_cold and sel 0, and the CI run 10.99 % there and 5.4 to 9.1 % elsewhere.
    The first pulse is the lower one, because itail and vhi start from their rest values and the
    train's own settling, which this row measures, is still about 10 % at the cold slow corner.
 
@@ -157,7 +157,7 @@ The first pulse after the operating point and after a 10 ns pause must ring by 2
 less.
 
 1. Met by the change of ringing attempt 1, which was not aimed at this row. The baseline run reads
-   21.73 % at ss_cold and sel 3, and the CI run 19.86 % there and 7.8 to 19.7 % elsewhere.
+   21.73 % at ss_cold and sel 3, and the CI run 19.78 % there and 7.8 to 19.7 % elsewhere.
 
 restart_first_peak
 ------------------
@@ -174,7 +174,7 @@ With 31 mV (three times vbias_sigma) in series with vtap, the lowest select's se
 ripple must reach 80 mV at ff_cold.
 
 1. The change of ringing attempt 1 and peak_with_ripple attempt 3. The baseline run reads 73.1 mV,
-   and the CI run 66.2 mV. At -40 C the offset carries Q2's current from 10 to about 17 mA, most of
+   and the CI run 66.0 mV. At -40 C the offset carries Q2's current from 10 to about 17 mA, most of
    the coil current, and the tail's trim to 32.5 mA, made for the power budget, takes another
    0.5 mA from the coil. A ripple run of this row on the baseline's extracted netlist, edited to a
    tail of 34.7 mA and a 100 pF vdr bank, read 88.3 mV, but that tail puts the typical power over

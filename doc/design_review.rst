@@ -36,7 +36,7 @@ Findings
      - The selects are Q2 rest currents, set as currents at matched density (RV2). Q2 is two Nx 4
        devices.
      - q2_rest at every corner and select (rows q2_current_sel0, 9.90 to 10.47 mA, q2_current_sel3,
-       5.19 to 5.41 mA, q2_damping, 10.42 ohm or less). pulse at every select (row ringing, 19.08 %
+       5.19 to 5.41 mA, q2_damping, 10.42 ohm or less). pulse at every select (row ringing, 19.09 %
        or less).
    * - DR3
      - serious
@@ -61,7 +61,7 @@ Findings
      - vbias_mc measures VBE(Q2) at the design current in the same mismatch sample, from a sweep of
        an offset in series with vtap, where the buffer's current equals the design current.
      - vbias_mc reads a 10 mV source in series with vtap (row vbias_offset_read). With vbias on the
-       replica it reads 11.11 to 12.97 mV, the offset times 1 + 1.26 ohm / r_Q2, because Q2's
+       replica it reads 11.23 to 13.06 mV, the offset times 1 + 1.26 ohm / r_Q2, because Q2's
        extra current lifts vout through the coil. Referred to vout it reads 9.95 to 9.97 mV. The
        row is open.
    * - DR6
@@ -69,7 +69,7 @@ Findings
      - Switching the select inside one run and measuring within 3 ns leaves about 21 mV of the step
        on vbias, so the ratio reads low.
      - Each select of the select deck starts from its own operating point (alterparam and reset).
-     - select at every corner (row select_ratio, 1.284 to 1.352).
+     - select at every corner (row select_ratio, 1.288 to 1.352).
    * - DR7
      - moderate
      - If Q1 cuts its current while Q2 is still off, at power-up or at enable, the kick is
@@ -128,7 +128,7 @@ Findings
      - The replica Qr (npn13G2 Nx 1) sits in the core with its emitter on vout and its base and
        collector on vrep. The buffer holds vbias at vrep, and vrep carries an eighth of the core's
        vbias decoupling, so both inputs ride vout alike and the buffer averages without rectifying.
-     - q2_train, rest against the last two of 20 periods at 1 GHz (row q2_drift, -0.27 to -0.15 %).
+     - q2_train, rest against the last two of 20 periods at 1 GHz (row q2_drift, -0.28 to -0.15 %).
    * - RV2
      - serious
      - A PTAT current into the replica and PTAT tap voltages leave Q2's emitter drop (about 28 mV at
@@ -139,7 +139,7 @@ Findings
        carries eight times Qr's current whatever the corner, emitter drop and self-heating included.
      - q2_rest at every corner (rows q2_current_sel0 and q2_current_sel3, within 4.7 % of 10 mA and
        2.1 % of 5.3 mA). replica_loop, the loop that sets Qr's current (row replica_phase_margin,
-       73.5 degrees or more). select (row select_ratio, 1.284 to 1.352).
+       73.5 degrees or more). select (row select_ratio, 1.288 to 1.352).
    * - R5
      - serious
      - The peak of a 1 GHz train fell by 15 to 27 % over about 20 ns after the operating point while
@@ -152,7 +152,7 @@ Findings
        the level stack, so it moves by about 10 mV. MTD takes 1.14 mA from a PMOS mirror on vdd,
        which shortens itail's recovery to a few nanoseconds. The pulse, ripple and select benches
        let the train settle for ten periods at a 10 ps step cap and then measure with a 1 ps cap.
-     - settled_pulse, settled_ripple and settled_select at every corner and select (pulse 0.10 to 0.51 %, select 0.23 % or less, both met; ripple 0.32 to 1.26 %, open at 1.26 % at ss_hot and sel 1).
+     - settled_pulse, settled_ripple and settled_select at every corner and select (pulse 0.10 to 0.70 %, select 0.63 % or less, both met; ripple 0.39 to 1.31 %, open at 1.31 % at ss_hot and sel 1).
    * - R6
      - serious
      - Operating points lost at ss_cold and ff_hot (npn13G2 thermal node), which left single runs of
@@ -169,7 +169,7 @@ Findings
        read on a falling train.
      - Each select is a Q2 rest current (10 mA at sel 0, 5.3 mA at sel 3) set through the replica
        Qr, so the span holds at every corner, and every figure is read on a settled train.
-     - select (row select_ratio, 1.284 to 1.352, met). ripple at sel 0 (row peak_with_ripple,
+     - select (row select_ratio, 1.288 to 1.352, met). ripple at sel 0 (row peak_with_ripple,
        85.6 mV at ss_hot, met).
    * - R8
      - serious
@@ -178,7 +178,7 @@ Findings
      - Not fixed. A regulated rail for the last driver (doc/attempts.rst, supply_step, attempt 2)
        left 0.45 ps/mV at ss_hot and lost the operating point at ss_cold, because the core's input
        inverter on the rail no longer tracks cut's swing, and was not merged.
-     - supply_step at every corner (rows supply_step, 10.28 ps at ss_cold, and path_slope, -0.493 ps/mV at ss_cold,
+     - supply_step at every corner (rows supply_step, 10.28 ps at ss_cold, and path_slope, -0.494 ps/mV at ss_cold,
        both open in signoff/pending).
    * - R9
      - moderate
@@ -193,7 +193,7 @@ Findings
      - Rows with three times vbias_sigma (10.32 mV at tt on the extracted core, so 31 mV) in series
        with vtap: +31 mV for the lowest select's peak with ripple at ff_cold and -31 mV for the
        largest npn13G2 collector-emitter voltage at the highest select at ff_hot.
-     - ripple (rows peak_with_ripple_offset, 66.2 mV, open, and vce_offset, 1.297 V, met).
+     - ripple (rows peak_with_ripple_offset, 66.0 mV, open, and vce_offset, 1.296 V, met).
    * - R11
      - serious
      - The first pulse after a start read 81.9 mV at tt and sel 0 against about 110 mV settled,
@@ -204,8 +204,8 @@ Findings
        most at ss_cold. The restart bench starts the trigger from the operating point and again
        after a 10 ns pause, twelve periods each, and judges the first pulse of each burst against
        the last two.
-     - restart at sel 0 and 3 at every corner (rows restart_peak, 5.4 to 11.1 %, open at ss_cold and sel 0, restart_delay,
-       1.30 ps or less, met, restart_ringing, 7.8 to 19.9 %, met, and restart_first_peak,
+     - restart at sel 0 and 3 at every corner (rows restart_peak, 5.4 to 11.0 %, open at ss_cold and sel 0, restart_delay,
+       1.29 ps or less, met, restart_ringing, 7.8 to 19.8 %, met, and restart_first_peak,
        79.9 mV at ss_hot, open).
    * - R12
      - serious
@@ -227,8 +227,9 @@ Each block's shortest bench was run outside CI at crossings of the specification
 the five locked corners (review/crossed.toml): ss transistors at -40 C with bcs passives and HBTs
 (ss_cold_bcs), ff transistors at 85 C with the low supplies and wcs passives and HBTs
 (ff_hot_low), and the receiver's skewed corners sf and fs at both ends of supply and temperature.
-The runs used the netlists of the sign-off run quoted in the README, with the core extracted, and
-read the output across the load. rx_delay was run on the netlists before the widened amplitude
+The runs used the netlists of the sign-off run before the tail sink's tie strips were drawn, with
+the core extracted, and read the output across the load; they were not run again on the netlists
+with the strips. rx_delay was run on the netlists before the widened amplitude
 window, which did not change the receiver, and its slope reads -0.059 ps/mV at sf_cold (vdd
 1.08 V, -40 C), past the 0.05 ps/mV of row delay_slope. sf_cold is not among the locked corners,
 so no row covers it yet, and it stands in signoff/pending and in the README as an open case. The

@@ -610,7 +610,9 @@ proc group_sink {x y} {
     # The row tap lies under the sources, and a 100 um finger reaches far beyond 20 um of it (LU.b),
     # so tie strips run up the gaps: one left of the first column, shared with MTD, and one after
     # every second column, which keeps every part of each column within 5.7 um of a tie. Each strip
-    # ends 0.5 um short of the top of the finger, clear of the gate line.
+    # ends 0.5 um short of the top of the finger, clear of the gate line. The strips face the outer
+    # diffusions, the drains, and add about 106 fF from the tail to vss; with the drains inside,
+    # the lighter tail gave a smaller first pulse after a pause, so they stay outside.
     for {set r 0} {$r < $rows} {incr r} {
         set cy [expr {$y0 + ($r + 0.5) * $rp + 0.7}]
         set yt [expr {$cy + $wf / 2.0 - 0.5}]

@@ -74,33 +74,33 @@ secondary's cold end sits, and pulse figures are read on a settled train, after 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output pulse FWHM, 1 GHz trigger, extracted core | at most 10 | 5.1218 | ps | ss_hot sel=0 | 3.6773 | 5.1218 | met |
-| Output pulse FWHM, stretch goal, extracted core | at most 6 | 5.1218 | ps | ss_hot sel=0 | 3.6773 | 5.1218 | met (stretch) |
-| Largest excursion after the main lobe, share of peak, extracted core | at most 20 | 19.075 | % | ss_cold sel=3 | 6.6094 | 19.075 | met |
-| Largest excursion after the main lobe, stretch goal, extracted core | at most 10 | 19.075 | % | ss_cold sel=3 | 6.6094 | 19.075 | missed (stretch) |
-| Total supply power, highest select, 1 GHz trigger, schematic | at most 65 | 64.837 | mW | tt sel=3 | 64.837 | 64.837 | met |
-| Smallest output peak into 50 ohm, lowest select, vcc ripple, extracted core | at least 80 | 85.621 | mV | ss_hot sel=0 | 85.621 | 125 | met |
+| Output pulse FWHM, 1 GHz trigger, extracted core | at most 10 | 5.1191 | ps | ss_hot sel=0 | 3.6764 | 5.1191 | met |
+| Output pulse FWHM, stretch goal, extracted core | at most 6 | 5.1191 | ps | ss_hot sel=0 | 3.6764 | 5.1191 | met (stretch) |
+| Largest excursion after the main lobe, share of peak, extracted core | at most 20 | 19.085 | % | ss_cold sel=3 | 6.6127 | 19.085 | met |
+| Largest excursion after the main lobe, stretch goal, extracted core | at most 10 | 19.085 | % | ss_cold sel=3 | 6.6127 | 19.085 | missed (stretch) |
+| Total supply power, highest select, 1 GHz trigger, schematic | at most 65 | 64.838 | mW | tt sel=3 | 64.838 | 64.838 | met |
+| Smallest output peak into 50 ohm, lowest select, vcc ripple, extracted core | at least 80 | 85.591 | mV | ss_hot sel=0 | 85.591 | 124.61 | met |
 | Largest collector-emitter voltage of any npn13G2, vcc ripple, extracted core | at most 1.6 | 1.4461 | V | ss_cold sel=3 | 1.2727 | 1.4461 | met |
-| Peak at the highest select over peak at the lowest select | at least 1.25 | 1.2835 |  | ss_cold | 1.2835 | 1.3519 | met |
-| Output peak-time shift after a 20 mV step on vdd, extracted core | at most 3 | 10.278 | ps | ss_cold | 1.5194 | 10.278 | missed, in signoff/pending |
+| Peak at the highest select over peak at the lowest select | at least 1.25 | 1.2876 |  | ss_cold | 1.2876 | 1.3524 | met |
+| Output peak-time shift after a 20 mV step on vdd, extracted core | at most 3 | 10.281 | ps | ss_cold | 1.5177 | 10.281 | missed, in signoff/pending |
 | Sigma of Vbias - Vcc - VBE(Q2) under mismatch, untrimmed, schematic | at most 10 | 10.32 | mV | tt, extracted core, sigma of 30 samples | 10.32 | 10.32 | missed, in signoff/pending |
 | Whole circuit: periods right of 2 with enable low and 8 with enable high, typical corner | at least 10 | 10 |  | tt | 10 | 10 | met |
 | Whole circuit: periods right of 2 with enable low and 8 with enable high, every corner | at least 10 | 10 |  | tt | 10 | 10 | met |
 | Vbias buffer loop phase margin with its decoupling and the core as load | at least 55 | 75.435 | deg | ss_cold sel=0 | 75.435 | 77.946 | met |
-| Time from supplies valid to pulses within 10% of their settled peak | at most 100 | 49.054 | ns | ss_cold | 34.939 | 49.054 | met |
-| Largest collector-emitter voltage of any npn13G2 while the supplies ramp, highest select | at most 1.6 | 1.4494 | V | ss_cold | 1.2771 | 1.4494 | met |
+| Time from supplies valid to pulses within 10% of their settled peak | at most 100 | 49.055 | ns | ss_cold | 34.939 | 49.055 | met |
+| Largest collector-emitter voltage of any npn13G2 while the supplies ramp, highest select | at most 1.6 | 1.4493 | V | ss_cold | 1.2771 | 1.4493 | met |
 | Model peak against the transistors, selects not used in the fit | at most 10 |  | % |  |  |  | not measured, no bench yet |
-| Largest excursion after the main lobe, share of peak, slow transistors at -40 C and high supplies, highest select | at most 20 | 15.425 | % | ss_cold sel=3 vcc=1.05 vdd=1.32 vddh=3.63 | 15.425 | 15.425 | met |
-| Spread of the three measured peaks of the pulse bench, share of their mean | at most 1 | 0.51374 | % | ss_hot sel=3 | 0.10057 | 0.51374 | met |
-| Drift of the ten measured peaks of the ripple bench, the 100 MHz ripple fitted out | at most 1 | 1.2635 | % | ss_hot sel=1 | 0.32442 | 1.2635 | missed, in signoff/pending |
-| Spread of the measured peaks of the select bench, worse select | at most 1 | 0.22734 | % | ss_hot | 0.12413 | 0.22734 | met |
-| Smallest settled peak with vcc ripple, lowest select, +31 mV (+3 sigma of vbias) in series with vtap | at least 80 | 66.189 | mV | ff_cold sel=0 vtap_offset=0.031 | 66.189 | 66.189 | missed, in signoff/pending |
-| Largest npn13G2 collector-emitter voltage with vcc ripple, highest select, -31 mV (-3 sigma of vbias) in series with vtap | at most 1.6 | 1.2967 | V | ff_hot sel=3 vtap_offset=-0.031 | 1.2967 | 1.2967 | met |
-| First pulse after the operating point and after a 10 ns pause, off the settled peak | at most 10 | 11.054 | % | ss_cold sel=0 | 5.393 | 11.054 | missed, in signoff/pending |
-| First pulse after the operating point and after a 10 ns pause, off the settled peak time | at most 3 | 1.3036 | ps | ff_cold sel=3 | 0.29489 | 1.3036 | met |
-| Ringing of the first pulse after the operating point and after a 10 ns pause | at most 20 | 19.856 | % | ss_cold sel=3 | 7.82 | 19.856 | met |
-| Smallest first pulse after a pause, lowest select | at least 80 | 79.892 | mV | ss_hot sel=0 | 79.892 | 114.44 | missed, in signoff/pending |
-| Settled shift of the pulses against vdd after a 20 mV step on vdd, trigger to peak | at least -0.1, at most 0.1 | -0.49342 | ps/mV | ss_cold | -0.49342 | -0.046779 | missed, in signoff/pending |
+| Largest excursion after the main lobe, share of peak, slow transistors at -40 C and high supplies, highest select | at most 20 | 15.43 | % | ss_cold sel=3 vcc=1.05 vdd=1.32 vddh=3.63 | 15.43 | 15.43 | met |
+| Spread of the three measured peaks of the pulse bench, share of their mean | at most 1 | 0.7016 | % | ss_cold sel=0 | 0.09767 | 0.7016 | met |
+| Drift of the ten measured peaks of the ripple bench, the 100 MHz ripple fitted out | at most 1 | 1.314 | % | ss_hot sel=1 | 0.39401 | 1.314 | missed, in signoff/pending |
+| Spread of the measured peaks of the select bench, worse select | at most 1 | 0.63161 | % | ss_cold | 0.12455 | 0.63161 | met |
+| Smallest settled peak with vcc ripple, lowest select, +31 mV (+3 sigma of vbias) in series with vtap | at least 80 | 66.017 | mV | ff_cold sel=0 vtap_offset=0.031 | 66.017 | 66.017 | missed, in signoff/pending |
+| Largest npn13G2 collector-emitter voltage with vcc ripple, highest select, -31 mV (-3 sigma of vbias) in series with vtap | at most 1.6 | 1.2957 | V | ff_hot sel=3 vtap_offset=-0.031 | 1.2957 | 1.2957 | met |
+| First pulse after the operating point and after a 10 ns pause, off the settled peak | at most 10 | 10.985 | % | ss_cold sel=0 | 5.4211 | 10.985 | missed, in signoff/pending |
+| First pulse after the operating point and after a 10 ns pause, off the settled peak time | at most 3 | 1.2932 | ps | ff_cold sel=3 | 0.31028 | 1.2932 | met |
+| Ringing of the first pulse after the operating point and after a 10 ns pause | at most 20 | 19.778 | % | ss_cold sel=3 | 7.832 | 19.778 | met |
+| Smallest first pulse after a pause, lowest select | at least 80 | 79.939 | mV | ss_hot sel=0 | 79.939 | 114.22 | missed, in signoff/pending |
+| Settled shift of the pulses against vdd after a 20 mV step on vdd, trigger to peak | at least -0.1, at most 0.1 | -0.49401 | ps/mV | ss_cold | -0.49401 | -0.046682 | missed, in signoff/pending |
 | Q2 rest current at the lowest select, design 10 mA within 15 % over temperature | at least 8.5, at most 11.5 | 10.47 | mA | ff_cold sel=0 | 9.9042 | 10.47 | met |
 | Q2 rest current at the highest select, design 5.3 mA within 15 % over temperature | at least 4.505, at most 6.095 | 5.1888 | mA | ss_hot sel=3 | 5.1888 | 5.4082 | met |
 | Q2's VT/I + R_E at its rest current, at most half the tank impedance of 28 ohm | at most 14 | 10.419 | ohm | ss_hot sel=3 | 4.2524 | 10.419 | met |
@@ -108,11 +108,11 @@ secondary's cold end sits, and pulse figures are read on a settled train, after 
 | The supply-step deck with a 0 mV step, run against its twin | at most 0.1 | 0 | ps | tt vstep=0 | 0 | 0 | met |
 | A 10 mV offset in series with vtap, as read by the vbias_mc figure | at least 9.5, at most 10.5 | 13.058 | mV | ff_cold offset_read=1 sel=0 | 11.227 | 13.058 | missed, in signoff/pending |
 | A 10 mV offset in series with vtap, as read by the vbias_mc figure with vout in place of vcc | at least 9.5, at most 10.5 | 9.9462 | mV | ss_hot offset_read=1 sel=0 | 9.9462 | 9.9712 | met |
-| Q2 current on a settled 1 GHz train against its rest current, lowest select | at least -3, at most 3 | -0.27343 | % | ff_cold sel=0 | -0.27343 | -0.1491 | met |
+| Q2 current on a settled 1 GHz train against its rest current, lowest select | at least -3, at most 3 | -0.27878 | % | ff_cold sel=0 | -0.27878 | -0.1491 | met |
 | Phase margin of the loop that sets the replica current, with the core as load | at least 55 | 73.462 | deg | ff_hot sel=0 | 73.462 | 80.251 | met |
-| Trigger stopped, 20 mV step on vdd: no lobe reaches the 40 mV that counts as a pulse | at most 40 | 0.0049203 | mV | ff_hot | 0.0021422 | 0.0049203 | met |
+| Trigger stopped, 20 mV step on vdd: no lobe reaches the 40 mV that counts as a pulse | at most 40 | 0.0053189 | mV | ff_hot | 0.0021869 | 0.0053189 | met |
 | Current that the die draws from the vcc supply with enable low, lowest select | at least 1 | 17.058 | mA | ss_hot sel=0 | 17.058 | 19.387 | met |
-| Largest npn13G2 collector-emitter voltage while vddh ramps last, over 300 ns | at most 1.6 | 1.4536 | V | ss_cold | 1.2821 | 1.4536 | met |
+| Largest npn13G2 collector-emitter voltage while vddh ramps last, over 300 ns | at most 1.6 | 1.4536 | V | ss_cold | 1.282 | 1.4536 | met |
 | Receiver delay from the trigger's falling zero crossing to cut, change per mV of vdd | at least -0.05, at most 0.05 | 0.030375 | ps/mV | ff_hot | -0.00775 | 0.030375 | met |
 
 The drawn core, on its own configuration (signoff/nlqsi_core.toml), is DRC and LVS clean, is
@@ -135,21 +135,22 @@ The rows still missed stand in signoff/pending with their figures, and doc/attem
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
 
 One whole CI run (`time .ci/run` on a clean clone, with an empty HOME, which runs the tests and both
-configurations) took 164.5 user CPU minutes and 23.1 minutes of wall time on 8 cores in the last
-run, and 180.5 minutes and 25.5 minutes in the run before it, on netlists that gave the same
-figures. That is over the budget of 150 user CPU minutes; the load of the machine moves it by about
-a tenth. The benches that take the most are ripple, supply_step and pulse, whose runs took 27.1,
-26.4 and 22.3 minutes of wall time in all in the last run, each run on one core, and the longest
-single run is a startup run of 258 s.
+configurations) took 123.2 user CPU minutes and 17.2 minutes of wall time on 8 cores in the last
+run, within the budget of 150 user CPU minutes, where the run before it, on another machine and on
+netlists without the tail sink's tie strips, took 164.5 minutes and 23.1 minutes; the machine and
+its load move the figure by a quarter or more, so the budget stays open in signoff/pending. The
+benches that take the most are ripple, supply_step and pulse, whose runs took 23.9, 18.6 and 15.6
+minutes of wall time in all in the last run, each run on one core, and the longest single run is a
+startup run of 209 s.
 
 ### Trigger rate
 
 The pulse rows hold for a continuous 1 GHz sine. The restart bench starts the trigger from the
 operating point and again after a 10 ns pause: the first pulse lies within 1.3 ps of the settled
-pulses and rings by 19.9 % or less, but at ss_hot and sel 0 it reaches 79.9 mV across the load,
+pulses and rings by 19.8 % or less, but at ss_hot and sel 0 it reaches 79.9 mV across the load,
 short of 80 mV (row restart_first_peak, in signoff/pending). A 100 MHz trigger
 (bench/slow_trigger.spice, run outside CI on the netlists of the CI run, core extracted) gives 80.8
-to 81.2 mV across the load at ss_hot and sel 0, with 5.12 ps FWHM, and rings by 16.1 % at ff_cold
+to 81.3 mV across the load at ss_hot and sel 0, with 5.12 ps FWHM, and rings by 16.2 % at ff_cold
 and sel 0. Its pulses move later by about 100 ps at ss_hot and 140 ps at ff_cold over the first 30
 ns, while the receiver's coupling settles. Bursts and rates below 1 GHz therefore wait on
 restart_first_peak.
