@@ -239,7 +239,8 @@ along its length to Metal1, up the gap left of the first column and after every 
 footed on the vss bus through Via1; layout/latchup.py reads LU.b for every part of the N+Activ and
 finds no miss. With the strips, core_pulse at tt (signoff sim, extracted core) reads 4.062 ps and
 118.79 mV, against 4.063 ps and 118.86 mV without them. The strips lie beside the fingers' outer
-diffusions, which are the tail drains, and the extraction puts 106 fF more between the tail and vss
+diffusions, which are the tail drains, and the core's extraction (pex of signoff run
+signoff/nlqsi_core.toml, without and with the strips) puts 106 fF more between the tail and vss
 (682 to 788 fF of wiring capacitance). A trial with the drains on the inner diffusions, so that
 the strips lie beside sources, took 116 fF of wiring off the tail and cut its drain area from 34 to
 19 um2 a column, but the first pulse after a pause at ss_hot and sel 0 fell from 79.9 to 79.1 mV

@@ -9,8 +9,10 @@ whatever N+Activ is left is a miss.
 
     latchup.py GDS [--cell NAME]
 
-Prints one line per miss with its box in um, then a last line 'LU.b: N misses ...'. Exit 0 when
-there is none, 1 when there are misses, 2 when the check cannot run (no kit, no value, no GDS).
+Prints one line per miss with its box in um, then a last line 'LU.b: N misses ...' that also
+gives how many N+Activ shapes outside NWell and how many ties were read. Exit 0 when there is no
+miss, 1 when there are misses, 2 when the check cannot run (no kit, no value, no GDS, no cell, or
+a cell with no Activ at all, which leaves nothing to read).
 """
 import argparse
 import json
@@ -51,11 +53,14 @@ def kit_limit_um():
 
 
 def misses(layout, cell, limit_um):
-    """N+Activ outside NWell that no substrate tie reaches within limit_um."""
+    """N+Activ outside NWell that no substrate tie reaches within limit_um, with the N+Activ
+    outside NWell and the ties that were read."""
     def region(name):
         return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
     activ, psd = region("activ"), region("psd")
+    if activ.is_empty():
+        raise SystemExit(f"latchup: no Activ in {cell.name}, nothing to read")
     nwell = region("nwell")
     chip = db.Region(cell.bbox()).sized(int(round((limit_um + 1.0) / layout.dbu)))
     digisub = region("digisub")
@@ -71,7 +76,7 @@ def misses(layout, cell, limit_um):
     steps = int(round(limit_um / STEP_UM))
     for _ in range(steps):
         reach = (reach.sized(step) & substrate).merged()
-    return (target - reach).merged()
+    return (target - reach).merged(), target, ties
 
 
 def main(argv=None):
@@ -89,7 +94,7 @@ def main(argv=None):
     if cell is None:
         raise SystemExit(f"latchup: no cell {args.cell} in {args.gds}")
 
-    found = misses(layout, cell, limit)
+    found, target, ties = misses(layout, cell, limit)
     dbu = layout.dbu
     for polygon in found.each():
         box = polygon.bbox()
@@ -97,7 +102,8 @@ def main(argv=None):
                                           box.right * dbu, box.top * dbu))
     count = found.count()
     print(f"LU.b: {count} misses: parts of N+Activ outside NWell further than {limit} um "
-          f"from a substrate tie in {cell.name}")
+          f"from a substrate tie in {cell.name}, read on {target.count()} N+Activ shapes "
+          f"outside NWell and {ties.count()} ties")
     return 1 if count else 0
 
 

@@ -349,8 +349,10 @@ proc tap {kind x1 y1 x2 y2} {
     return [list [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]]
 }
 
-# vertical substrate tie strip 0.46 um wide centred on x, from the vss bus at y1 up to y2:
-# its foot lands on the bus through via1, and Metal1 runs its length over the contacts
+# vertical substrate tie strip centred on x, from the vss bus at y1 up to y2: its foot lands on
+# the bus through via1, and Metal1 runs its length over the contacts. 0.46 um wide: a 0.32 um
+# contact area, which holds one column of 0.16 um cuts, inside the kit's 0.07 um Activ surround;
+# in the sink's gaps that leaves 0.62 um of substrate to the fingers' Activ on each side
 proc tie_strip {x y1 y2} {
     set x1 [expr {$x - 0.23}]
     set x2 [expr {$x + 0.23}]
@@ -611,8 +613,8 @@ proc group_sink {x y} {
     # so tie strips run up the gaps: one left of the first column, shared with MTD, and one after
     # every second column, which keeps every part of each column within 5.7 um of a tie. Each strip
     # ends 0.5 um short of the top of the finger, clear of the gate line. The strips face the outer
-    # diffusions, the drains, and add about 106 fF from the tail to vss; with the drains inside,
-    # the lighter tail gave a smaller first pulse after a pause, so they stay outside.
+    # diffusions, the drains, and add about 106 fF from the tail to vss in the core's extraction;
+    # with the drains inside, the lighter tail gave a smaller first pulse after a pause, so they stay.
     for {set r 0} {$r < $rows} {incr r} {
         set cy [expr {$y0 + ($r + 0.5) * $rp + 0.7}]
         set yt [expr {$cy + $wf / 2.0 - 0.5}]

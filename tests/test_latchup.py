@@ -2,7 +2,9 @@
 
 The reading runs under the python that has the klayout module, as the layout build does.
 """
+import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -36,7 +38,6 @@ def read(gds):
 
 
 def draw(path, shapes):
-    import json
     subprocess.run([PYTHON, "-", str(path), json.dumps(shapes)], input=DRAW, text=True, check=True)
     return path
 
@@ -45,6 +46,14 @@ def misses(stdout):
     last = stdout.strip().splitlines()[-1]
     assert last.startswith("LU.b: "), stdout
     return int(last.split()[1])
+
+
+def shapes_read(stdout):
+    """N+Activ shapes outside NWell and ties that the reading took in, from its last line"""
+    found = re.search(r"read on (\d+) N\+Activ shapes outside NWell and (\d+) ties$",
+                      stdout.strip().splitlines()[-1])
+    assert found, stdout
+    return int(found.group(1)), int(found.group(2))
 
 
 def finger(x, y1, y2):
@@ -68,6 +77,8 @@ def test_drawn_core_keeps_every_part_of_its_nactiv_near_a_tie():
     code, out, err = read(CORE)
     assert code == 0, out + err
     assert misses(out) == 0
+    nactiv, ties = shapes_read(out)
+    assert nactiv > 0 and ties > 0, out
 
 
 def test_far_end_of_a_long_finger_is_a_miss(tmp_path):
@@ -106,6 +117,13 @@ def test_missing_layout_cannot_pass(tmp_path):
     code, out, err = read(tmp_path / "none.gds")
     assert code == 2
     assert "no layout" in err
+
+
+def test_layout_without_activ_cannot_pass(tmp_path):
+    # a GDS whose shapes are all on another layer gives the reading nothing to read
+    code, out, err = read(draw(tmp_path / "empty.gds", {"8/0": [[0, 0, 10, 10]]}))
+    assert code == 2, out + err
+    assert "no Activ" in err
 
 
 def test_planted_sink_without_tie_strips_is_found(tmp_path):
