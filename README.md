@@ -135,14 +135,14 @@ The rows still missed stand in signoff/pending with their figures, and doc/attem
 each attempt on them. signoff/citep.toml therefore ends SIGNOFF OPEN, which is not a sign-off.
 
 One whole CI run (`time .ci/run` on a clean clone, with an empty HOME, which runs the tests and both
-configurations) took 132.8 user CPU minutes and 18.7 minutes of wall time on 8 cores in the last
-run, and 123.2 minutes and 17.2 minutes in the run before it on the same machine and netlists, which
-gave the same figures; both are within the budget of 150 user CPU minutes. The two runs before
-those, on another machine and on netlists without the tail sink's tie strips, took 164.5 and 180.5
-minutes; the machine and its load move the figure by a quarter or more, so the budget stays open in
-signoff/pending. The benches that take the most are ripple, supply_step and pulse, whose runs took
-24.5, 20.1 and 18.0 minutes of wall time in all in the last run, each run on one core, and the
-longest single run is a startup run of 204 s.
+configurations) took 132.5 user CPU minutes and 18.7 minutes of wall time on 8 cores in the last
+run, and 132.8 and 123.2 minutes in the two runs before it on the same machine, whose netlists gave
+the same figures; all three are within the budget of 150 user CPU minutes. Two earlier runs, on
+another machine and on netlists without the tail sink's tie strips, took 164.5 and 180.5 minutes;
+the machine and its load move the figure by a quarter or more, so the budget stays open in
+signoff/pending. The benches that take the most are ripple, supply_step and startup, whose runs
+took 22.9, 21.8 and 16.1 minutes of wall time in all in the last run, each run on one core, and the
+longest single run is a startup run of 228 s.
 
 ### Trigger rate
 
